@@ -1,0 +1,425 @@
+#!/usr/bin/env python3
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from varbank import trim, waveform  # noqa: E402
+
+SEARCH_VA = 1.3
+SEARCH_TEMP = 125.0
+PERIOD = 20e-9
+EDGE = 100e-12
+
+# the self-test's outputs move this long after clk crosses mid-rail, clear of the
+# slice's input hold window and well inside its setup window
+LOGIC_DELAY = 2e-9
+
+# ngspice lowers trtol to 1 whenever an xspice device is present, though here those are only
+# the bridges. Restoring 7 ran one code of March C- on the slice 1.3 times faster, with sense
+# and dout edges moving by less than 0.3 ps.
+XTRTOL = "set xtrtol=7"
+
+SLICE_PINS = "clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax vss"
+BITS = 16
+BIST_SOURCES = [ROOT / "rtl" / "march_bist.sv", ROOT / "benches" / "march_bist_cosim.sv"]
+CYCLES_PER_CODE = 161
+CODES_PER_RUN = 2
+SEARCH_RUNS = 4
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VMAX")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {' '.join(missing)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    try:
+        numbers = {key: float(os.environ[f"SIGNOFF_{key.upper()}"]) for key in ("vdd", "temp", "vmax")}
+    except ValueError as error:
+        raise BenchError(f"unreadable corner value: {error}") from None
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        **numbers,
+    }
+
+
+# netlist hierarchy
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b[^\n]*$", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def subcircuits(text):
+    return {match.group(1).lower(): match.group(0) for match in SUBCKT.finditer(text)}
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instantiated(block):
+    names = set()
+    for line in logical_lines(block)[1:]:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        plain = [field for field in fields[1:] if "=" not in field]
+        if plain:
+            names.add(plain[-1].lower())
+    return {name for name in names if not name.startswith("sky130_fd_pr__")}
+
+
+def missing_blocks(tops, netlist_text, folders):
+    """Blocks that the signoff netlist leaves out, taken from the circuit folders, first folder first."""
+    known = subcircuits(netlist_text)
+    library = {}
+    for folder in reversed(folders):
+        for path in sorted(Path(folder).glob("*.spice")):
+            library.update(subcircuits(path.read_text()))
+
+    pending = [top.lower() for top in tops]
+    for block in known.values():
+        pending.extend(instantiated(block))
+    added = {}
+    while pending:
+        name = pending.pop()
+        if name in known or name in added:
+            continue
+        if name not in library:
+            raise BenchError(f"no subcircuit {name} in the netlist or in {', '.join(map(str, folders))}")
+        added[name] = library[name]
+        pending.extend(instantiated(library[name]))
+    return "\n".join(added.values())
+
+
+def preamble(title, env, temp, tops, folders):
+    netlist_text = env["netlist"].read_text()
+    return "\n".join([
+        title,
+        f'.include "{env["header"]}"',
+        f".temp {temp:g}",
+        f'.include "{env["netlist"]}"',
+        missing_blocks(tops, netlist_text, folders),
+        "",
+    ])
+
+
+def supplies(va, vmax):
+    return f"vva va 0 {va:g}\nvvmax vmax 0 {vmax:g}\nvvss vss 0 0\n"
+
+
+def clock(va):
+    return (f"vclk clk_drive 0 pulse(0 {va:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})\n"
+            "rclk clk_drive clk 1k\n")
+
+
+def edge_time(cycle):
+    return PERIOD / 2 + cycle * PERIOD
+
+
+def pwl(name, node, va, levels):
+    """Source stepping to levels[k] at the falling edge before clock edge k."""
+    points = [f"0 {va * levels[0]:g}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = cycle * PERIOD
+            points.append(f"{start:g} {va * levels[cycle - 1]:g}")
+            points.append(f"{start + EDGE:g} {va * levels[cycle]:g}")
+    return f"v{name} {node}_drive 0 pwl({' '.join(points)})\nr{name} {node}_drive {node} 1k\n"
+
+
+# simulation
+
+def run_ngspice(deck_text, folder, name):
+    deck = folder / f"{name}.cir"
+    deck.write_text(deck_text)
+    log_path = folder / f"{name}.log"
+    environment_copy = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment_copy)
+    text = log_path.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log_path}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
+    if "simulation interrupted" in text and "condition met: stop" not in text:
+        errors.append("the transient was interrupted")
+    if errors:
+        raise BenchError(f"ngspice reported errors in {log_path}: {errors[0]}")
+    return text
+
+
+def measured(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise BenchError(f"unreadable measurement {name} = {found[-1]}") from None
+
+
+def compile_bist(folder):
+    for tool in ("iverilog", "ngspice"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on the path")
+    image = folder / "march_bist_cosim.vvp"
+    command = ["iverilog", "-g2012", "-s", "march_bist_cosim", "-o", str(image)] + [str(path) for path in BIST_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def march(env, image, name, va, vmax, temp, first_code, codes, folders):
+    """March C- on column_slice through the co-simulated self-test; pass flags by code."""
+    half = va / 2
+    outputs = "bist_ce bist_we bist_a3 bist_a2 bist_a1 bist_a0 bist_din bist_t2 bist_t1 bist_t0"
+    pins = "ce_drive we_drive a3_drive a2_drive a1_drive a0_drive din_drive trim2_drive trim1_drive trim0_drive"
+    pass_digital = " ".join(f"bist_p{bit}" for bit in reversed(range(8)))
+    pass_nodes = " ".join(f"pass{bit}" for bit in reversed(range(8)))
+    cycles = 6 + codes * CYCLES_PER_CODE + 6
+    stop = edge_time(cycles)
+
+    lines = [
+        preamble(f"march c- on column_slice, codes {first_code} to {first_code + codes - 1}", env, temp,
+                 ["column_slice"], folders),
+        supplies(va, vmax),
+        clock(va),
+        f"vrst rst_drive 0 pwl(0 0 {2 * PERIOD:g} 0 {2 * PERIOD + EDGE:g} {va:g})",
+        f"vstart start_drive 0 pwl(0 0 {3 * PERIOD:g} 0 {3 * PERIOD + EDGE:g} {va:g} "
+        f"{4 * PERIOD:g} {va:g} {4 * PERIOD + EDGE:g} 0)",
+        "",
+        "abist_in [clk rst_drive start_drive dout] [bist_clk bist_rst_n bist_start bist_dout] bist_in",
+        f".model bist_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p",
+        f"abist [bist_clk bist_rst_n bist_start bist_dout] [{outputs} bist_finished {pass_digital}] bist",
+        f'.model bist d_cosim simulation="ivlng" sim_args=["{image}" "+first_code={first_code}" "+codes={codes}"]'
+        f" delay={LOGIC_DELAY:g}",
+        f"abist_out [{outputs}] [{pins}] bist_out",
+        f"abist_flags [bist_finished {pass_digital}] [finished {pass_nodes}] bist_out",
+        f".model bist_out dac_bridge out_low=0 out_high={va:g} out_undef={half:g} t_rise={EDGE:g} t_fall={EDGE:g}",
+        "",
+    ]
+    for pin in ("ce", "we", "a0", "a1", "a2", "a3", "din", "trim0", "trim1", "trim2"):
+        lines.append(f"r{pin} {pin}_drive {pin} 1k")
+    lines += [
+        f"xslice {SLICE_PINS} column_slice",
+        "cdout dout 0 10f",
+        "",
+        ".control",
+        "set num_threads=1",
+        XTRTOL,
+        "save v(finished) " + " ".join(f"v(pass{bit})" for bit in range(8)),
+        f"stop when v(finished) > {half:g}",
+        f"tran 1n {stop:g} 0 2n",
+        f"meas tran finished_at when v(finished)={half:g} rise=1",
+    ]
+    lines += [f"meas tran pass{bit}_v find v(pass{bit}) when v(finished)={half:g} rise=1" for bit in range(8)]
+    lines += [".endc", ".end", ""]
+
+    log = run_ngspice("\n".join(lines), env["folder"], name)
+    if measured(log, "finished_at") is None:
+        raise BenchError(f"{name}: the self-test did not finish within {stop * 1e6:.2f} us")
+    results = {}
+    for bit in range(codes):
+        level = measured(log, f"pass{bit}_v")
+        if level is None:
+            raise BenchError(f"{name}: pass map bit {bit} was not read")
+        results[first_code + bit] = level > half
+    return results
+
+
+def map_text(results):
+    return "".join("1" if results.get(code) else "0" for code in range(trim.CODES))
+
+
+# access time and power on the whole macro
+
+# Reads alternate between opposite words, so every dout bit switches both ways, and
+# the last two writes flip every cell of their row. The same cycles give the power.
+OPERATIONS = [
+    ("idle",),
+    ("write", 0, 0x5555),
+    ("read", 0),
+    ("write", 15, 0xAAAA),
+    ("read", 15),
+    ("write", 15, 0x5555),
+    ("read", 15),
+    ("write", 0, 0xAAAA),
+    ("read", 0),
+    ("idle",),
+]
+POWER_CYCLES = range(1, 9)
+
+
+def expected_reads(operations):
+    words = {}
+    expected = {}
+    for cycle, operation in enumerate(operations):
+        if operation[0] == "write":
+            words[operation[1]] = operation[2]
+        elif operation[0] == "read":
+            expected[cycle] = words[operation[1]]
+    return expected
+
+
+def macro(env, code, with_power, folders):
+    va, vmax = env["vdd"], env["vmax"]
+    operations = OPERATIONS
+    stop = edge_time(len(operations))
+
+    ce = [0 if operation[0] == "idle" else 1 for operation in operations]
+    we = [1 if operation[0] == "write" else 0 for operation in operations]
+    address = [operation[1] if len(operation) > 1 else 0 for operation in operations]
+    data = [operation[2] if operation[0] == "write" else 0 for operation in operations]
+
+    dout_pins = " ".join(f"dout{bit}" for bit in range(BITS))
+    din_pins = " ".join(f"din{bit}" for bit in range(BITS))
+    lines = [
+        preamble(f"access time and power on var_bank at code {code}", env, env["temp"], ["var_bank"], folders),
+        supplies(va, vmax),
+        clock(va),
+        pwl("ce", "ce", va, ce),
+        pwl("we", "we", va, we),
+    ]
+    lines += [pwl(f"a{bit}", f"a{bit}", va, [value >> bit & 1 for value in address]) for bit in range(4)]
+    lines += [pwl(f"din{bit}", f"din{bit}", va, [value >> bit & 1 for value in data]) for bit in range(BITS)]
+    lines += [pwl(f"trim{bit}", f"trim{bit}", va, [code >> bit & 1] * len(operations)) for bit in range(3)]
+    lines += [
+        f"xbank clk ce we a0 a1 a2 a3 {din_pins} trim0 trim1 trim2 {dout_pins} va vmax vss var_bank",
+    ]
+    lines += [f"cdout{bit} dout{bit} 0 10f" for bit in range(BITS)]
+    vectors = "v(clk) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " i(vva) i(vvmax)"
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        XTRTOL,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 0.1n {stop:g} 0 0.25n",
+        f"wrdata macro.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    run_ngspice("\n".join(lines), env["folder"], "macro")
+    columns = waveform.read_wrdata(env["folder"] / "macro.txt")
+    time = columns["time"] if "time" in columns else columns[next(iter(columns))]
+    half = va / 2
+
+    edges = waveform.crossings(time, columns["v(clk)"], half, +1)
+    if len(edges) < len(operations):
+        raise BenchError(f"macro: {len(edges)} clock edges, expected {len(operations)}")
+
+    wrong = []
+    for cycle, word in expected_reads(operations).items():
+        moment = edges[cycle] + PERIOD - 0.5e-9
+        index = next(k for k, t in enumerate(time) if t >= moment)
+        read = sum((columns[f"v(dout{bit})"][index] > half) << bit for bit in range(BITS))
+        if read != word:
+            wrong.append(f"cycle {cycle} read {read:04x}, expected {word:04x}")
+    if wrong:
+        print("macro reads wrong: " + "; ".join(wrong))
+        return None, None
+
+    # the first read starts from an unknown word, so timing uses the reads after it
+    timed = [cycle for cycle, operation in enumerate(operations) if operation[0] == "read"][1:]
+    access = []
+    for bit in range(BITS):
+        events = waveform.crossings(time, columns[f"v(dout{bit})"], half)
+        delays = waveform.settling_delays([edges[cycle] for cycle in timed], events, PERIOD)
+        if None in delays:
+            print(f"macro: dout{bit} did not switch in every timed read")
+            return None, None
+        access += delays
+    access_ns = max(access) * 1e9
+
+    power_uw = None
+    if with_power:
+        start, finish = edges[POWER_CYCLES[0]], edges[POWER_CYCLES[0]] + len(POWER_CYCLES) * PERIOD
+        rails = [(va, columns["i(vva)"]), (vmax, columns["i(vvmax)"])]
+        power_uw = waveform.average_supply_power(time, rails, start, finish) * 1e6
+    return access_ns, power_uw
+
+
+def main(folders=(ROOT / "circuits",)):
+    env = environment()
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    for source in BIST_SOURCES:
+        if not source.is_file():
+            raise BenchError(f"missing {source}")
+    image = compile_bist(env["folder"])
+
+    # The search runs as four co-simulations of two codes each, side by side, because one
+    # run of all eight codes takes about 45 CPU minutes. Each run still crosses a code change.
+    with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
+        chunks = [pool.submit(march, env, image, f"search{first}", SEARCH_VA, env["vmax"], SEARCH_TEMP,
+                              first, CODES_PER_RUN, folders)
+                  for first in range(0, trim.CODES, CODES_PER_RUN)]
+        search = {}
+        for chunk in chunks:
+            search.update(chunk.result())
+    print(f"search pass map {map_text(search)} (code 0 first)")
+    pass_map = [search[code] for code in range(trim.CODES)]
+    chosen = trim.choose_code(pass_map)
+    if chosen is None:
+        print("no code passes the search, so nothing is chosen")
+        return
+
+    # The neighbours run side by side, then the whole macro alone: one macro run takes about
+    # 3 GB, as much as four runs of the slice.
+    same_conditions = env["vdd"] == SEARCH_VA and env["temp"] == SEARCH_TEMP
+    neighbours = [code for code in (chosen - 1, chosen, chosen + 1) if 0 <= code < trim.CODES]
+    if same_conditions:
+        results = search
+    else:
+        with ThreadPoolExecutor(max_workers=len(neighbours)) as pool:
+            checks = [pool.submit(march, env, image, f"neighbour{code}", env["vdd"], env["vmax"], env["temp"],
+                                  code, 1, folders)
+                      for code in neighbours]
+            results = {}
+            for check in checks:
+                results.update(check.result())
+        print(f"neighbour pass map {map_text(results)} (code 0 first, codes {neighbours} run)")
+    access_ns, power_uw = macro(env, chosen, env["corner"] == "tt", folders)
+
+    print(f"neighbour_fails = {trim.neighbour_fails(chosen, results)}")
+    print(f"chosen_code = {chosen}")
+    print(f"window_low = {trim.window_low(pass_map)}")
+    print(f"window_high = {trim.window_high(pass_map)}")
+    if access_ns is not None:
+        print(f"access_ns = {access_ns:.4g}")
+    if power_uw is not None:
+        print(f"power_uw = {power_uw:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

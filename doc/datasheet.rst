@@ -1,0 +1,99 @@
+var_bank datasheet
+==================
+
+var_bank is a 16-word by 16-bit synchronous SRAM macro with 8T cells. The
+array, the decoder, the bitline periphery and the pins run on Va. The selected
+read or write wordline is driven to Vmax through a level shifter, so the write
+margin and the read current grow as Va falls below Vmax. One access takes one
+clock cycle and a write always writes a whole word, so no cell is half-selected.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - clk
+     - in
+     - Va
+     - clock, 50 MHz, 50% duty
+   * - ce
+     - in
+     - Va
+     - access enable, captured at the rising edge of clk
+   * - we
+     - in
+     - Va
+     - 1 writes, 0 reads, captured at the rising edge
+   * - addr[3:0] (a0 to a3)
+     - in
+     - Va
+     - word address, captured at the rising edge
+   * - din[15:0]
+     - in
+     - Va
+     - write data, captured at the rising edge
+   * - trim[2:0]
+     - in
+     - Va
+     - sense-enable delay code, static during reads
+   * - dout[15:0]
+     - out
+     - Va
+     - read data, held until the next read
+   * - va, vmax, vss
+     - supply
+     -
+     - array and periphery supply, wordline rail, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Va
+     - 1.3 to 1.8 V
+   * - Vmax
+     - 1.71 to 1.89 V
+   * - Junction temperature
+     - -40 to 125 C
+
+Operation
+---------
+
+All inputs are captured at the rising edge of clk. The read and write phases
+start from a copy of the clock delayed past the input flip-flops and the
+predecoder (1.8 ns at ss_cold), and they end at the falling edge. In a read the
+selected RWL rises to Vmax and every column's read bitline discharges where the
+cell stores 0. The sense enable fires a trimmed time after a replica read
+wordline inside the sense-delay block has risen, and each column's latch
+captures its sense inverter at that edge. In a write the write drivers hold din
+on the write bitlines and the selected WWL rises to Vmax. When clk falls the
+wordlines fall and the read bitlines are precharged to Va. dout changes only in
+a read. With ce low no phase starts.
+
+The trim code may change only after a rising edge that has captured ce low,
+and it must be settled before the next edge that captures ce high. A read
+captured at the edge before the change is still being sensed during that
+cycle and would otherwise be sensed at the new code.
+
+Trim
+----
+
+The March C- self-test runs all 16 words at each of the eight codes at Va
+1.3 V and 125 C, stops a code at its first failing read, and reports an 8-bit
+pass map. The chosen code is the middle of the longest run of passing codes,
+(low + high) // 2. The nominal code is the one chosen at tt.
+
+Results
+-------
+
+The measured figures, each with the run that made it, are in the results
+table of the README (section Results).

@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+The plan of var_bank was reviewed before design, and a second reading of the
+plan and the specification added four cases. Each case is listed with its
+severity, the fix taken and the test or run that covers it. A case marked
+pending has a fix in the plan that is not built yet, and its part stands in
+the pending list of the sign-off configuration.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A write with WWL below Va. In this PDK fs is slow NMOS with fast PMOS, so at fs, -40 C, Va 1.8 V and Vmax 1.71 V a minimum 1:1:1 cell would need about 1.9 V on WWL.
+     - high
+     - Corners named fs_cold (Va 1.8 V, Vmax 1.71 V, -40 C) and sf_hot. The bitcell has access and pull-down devices of 0.64 um against a 0.42 um pull-up.
+     - macro_rw at fs_cold (function_corners); write_margin at fs_cold with 50 samples, run outside CI and recorded in the datasheet.
+   * - 2
+     - Wordline glitch at the rising edge while the address flip-flops switch, through intermediate codes (0111 to 1000), discharging a floating RBL or pulsing an old WWL.
+     - high
+     - Read and write phases start from a clock copy delayed past the flip-flops and the predecoder and end at the falling edge of clk.
+     - macro_rw (opposite data in adjacent rows, address order); addr_steps bench (0111 to 1000 and back), rows address_steps and address_step_glitch at tt.
+   * - 3
+     - model_access_error at code 0, where a read fails and no access time exists.
+     - high
+     - The figure is the largest error over the codes that read correctly, three at least. A wrong read prints nothing.
+     - pending with the yield model.
+   * - 4
+     - The trim code does not follow Va. The chain on Va runs faster at Va 1.8 V than the RBL, whose RWL is fixed at Vmax.
+     - high
+     - The sense inverter trips at a fraction of Va. The delay chain starts from a replica read wordline inside sense_delay, so it no longer runs ahead of the bitline at Va 1.8 V.
+     - trim bench neighbour checks at fs_cold and sf_hot (trim_window).
+   * - 5
+     - sae fires in write and idle cycles, so dout takes the precharged value after each write.
+     - medium
+     - sae is sae_raw AND the read phase.
+     - row dout_hold_across_writes from macro_rw at every corner and both temperature ends.
+   * - 6
+     - Trim rule edge cases. A map of 11000000 chooses code 0, which has no lower neighbour. An empty map has no middle.
+     - medium
+     - A missing neighbour counts as failing. An empty map chooses nothing and prints no figure.
+     - tests of the trim procedure with 11000000, 00000011, 00000000, 11111111 and 10111011, each map and its mirror.
+   * - 7
+     - Verification time of the trim search, past the default run limit.
+     - medium
+     - trim bench minutes = 60, one search reused at ff_hot, a code stopped at its first failure.
+     - CI run time, in the README.
+   * - 8
+     - Hold margin from the larger lobe hides a cell that holds only one state.
+     - medium
+     - hm_v is 0 when either lobe is missing. The lobe reported otherwise is fixed (second review, case 3).
+     - tests of the butterfly measurement with symmetric, lopsided and one-lobe curves in both orders.
+   * - 9
+     - Read ratio from signed source currents.
+     - medium
+     - iread_ua and ileak15_ua are magnitudes.
+     - a test of the current measurement with both signs.
+   * - 10
+     - No upper edge of the trim window inside the code range.
+     - medium
+     - The window is [low, 7] and the choice (low + 7) // 2. low must stay at or below the nominal code less one.
+     - trim bench prints window_low and window_high at each corner.
+   * - 11
+     - Sense-latch kickback onto a floating RBL.
+     - high
+     - The RBL drives only a skewed sense inverter, and the clocked latch captures its output.
+     - sense_rbl bench on a floating 16-cell RBL, row floating_rbl_margin at tt.
+   * - 12
+     - Access chain under budget once a clock buffer and slow flip-flops are counted.
+     - medium
+     - Timing redone to about 4.5 ns against 6 ns.
+     - access_time at ss_cold from the trim bench.
+   * - 13
+     - Vmin hidden by a failing top point.
+     - medium
+     - See case 2 of the second review.
+     - pending with the yield model.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A checkerboard cannot see an aliased address or crossed data bits, because rows of equal parity hold the same word.
+     - high
+     - macro_rw also writes and reads back 16 words whose rows and columns all differ, and counts its errors in bad_bits with both checkerboards.
+     - macro_rw (768 bits compared); tests of the pattern and the read-back score with aliased, crossed-row and crossed-bit memories; planted fault crossed_read_wordlines (read wordlines of rows 7 and 8 crossed), caught by address_steps.
+   * - 2
+     - Model Vmin names no trim code, a capture that never completes within the phase counts as a pass, and a failing lowest point can still be reported.
+     - medium
+     - The yield model must use the corner's chosen code, count a capture not completed within the 10 ns phase as a failure, and print the lowest Va that passes with every higher swept Va passing.
+     - pending with the yield model.
+   * - 3
+     - The smaller lobe per sample folds the distribution, so its mean less 5 sigma is optimistic.
+     - medium
+     - hm_v is the square of the lobe of the state q = 1 in every sample (the cell is symmetric in DC), and 0 where either lobe is missing. write_margin likewise writes one fixed direction.
+     - tests of the butterfly measurement; hold_margin with 50 samples.
+   * - 4
+     - A trim change while ce is low alters the read still in progress.
+     - medium
+     - trim may change only after a rising edge that has captured ce low, and must settle before the next edge that captures ce high. The self-test changes it that way.
+     - the self-test's Icarus testbench (bist_failures); planted fault trim_with_ce_low, caught by bist_failures.

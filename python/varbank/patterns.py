@@ -1,0 +1,80 @@
+"""Access sequences of the whole-macro bench and their expected read data."""
+from dataclasses import dataclass
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 20.0
+CLOCK_RISE_NS = 5.0
+EDGE_NS = 0.1
+IDLE_CYCLES = 2
+STANDBY_NS = 100.0
+
+# 16 distinct words whose 16 columns are distinct too, and no column is
+# another's complement, so an aliased address or crossed data bit changes the read
+DISTINCT_WORDS = (
+    0xA09F, 0x953F, 0xF29D, 0x0FD6, 0x93BD, 0x95E6, 0x658C, 0x0CB1,
+    0xF9EB, 0x3898, 0x0BEC, 0x8E81, 0xDBC4, 0x2217, 0x4A23, 0x6B4C,
+)
+
+
+@dataclass(frozen=True)
+class Cycle:
+    ce: int
+    we: int
+    address: int
+    data: int
+
+
+def checkerboard(address):
+    return 0x5555 if address % 2 == 0 else 0xAAAA
+
+
+def inverse_checkerboard(address):
+    return checkerboard(address) ^ 0xFFFF
+
+
+def distinct(address):
+    return DISTINCT_WORDS[address]
+
+
+PATTERNS = (checkerboard, inverse_checkerboard, distinct)
+
+
+def macro_rw_cycles():
+    """Idle cycles, then each pattern written and read back in address order."""
+    cycles = [Cycle(0, 0, 0, 0)] * IDLE_CYCLES
+    for pattern in PATTERNS:
+        cycles += [Cycle(1, 1, address, pattern(address)) for address in range(WORDS)]
+        cycles += [Cycle(1, 0, address, pattern(address)) for address in range(WORDS)]
+    return cycles
+
+
+def clock_rise_ns(index):
+    return index * PERIOD_NS + CLOCK_RISE_NS
+
+
+def input_change_ns(index):
+    """Inputs of a cycle change at the falling edge before it, half a period from any capture."""
+    return max(0.0, clock_rise_ns(index) - PERIOD_NS / 2)
+
+
+def sample_ns(index):
+    """Read data is sampled 1 ns before the next rising edge."""
+    return clock_rise_ns(index + 1) - 1.0
+
+
+def stop_ns(cycles):
+    return clock_rise_ns(len(cycles)) + STANDBY_NS
+
+# sense-delay code chosen by the trim bench at tt, used by the whole-macro bench
+NOMINAL_CODE = 4
+
+
+def address_step_cycles():
+    """Rows 0111 and 1000 with opposite data, stepped back and forth (one data bit)."""
+    low, high = 0b0111, 0b1000
+    cycles = [Cycle(0, 0, 0, 0)] * IDLE_CYCLES
+    for first in (0, 1):
+        cycles += [Cycle(1, 1, low, first), Cycle(1, 1, high, 1 - first)]
+        cycles += [Cycle(1, 0, row, data) for row, data in ((low, first), (high, 1 - first)) * 2]
+    return cycles
