@@ -11,11 +11,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from varbank import trim, waveform  # noqa: E402
+from varbank.measure import read_wrdata  # noqa: E402
+from varbank.patterns import BITS, EDGE_NS, PERIOD_NS, Cycle, clock_rise_ns  # noqa: E402
+from varbank.readback import score  # noqa: E402
+from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
 SEARCH_VA = 1.3
 SEARCH_TEMP = 125.0
-PERIOD = 20e-9
-EDGE = 100e-12
+PERIOD = PERIOD_NS * 1e-9
+EDGE = EDGE_NS * 1e-9
 
 # the self-test's outputs move this long after clk crosses mid-rail, clear of the
 # slice's input hold window and well inside its setup window
@@ -27,7 +31,6 @@ LOGIC_DELAY = 2e-9
 XTRTOL = "set xtrtol=7"
 
 SLICE_PINS = "clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax vss"
-BITS = 16
 BIST_SOURCES = [ROOT / "rtl" / "march_bist.sv", ROOT / "benches" / "march_bist_cosim.sv"]
 CYCLES_PER_CODE = 161
 CODES_PER_RUN = 2
@@ -139,17 +142,6 @@ def edge_time(cycle):
     return PERIOD / 2 + cycle * PERIOD
 
 
-def pwl(name, node, va, levels):
-    """Source stepping to levels[k] at the falling edge before clock edge k."""
-    points = [f"0 {va * levels[0]:g}"]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] != levels[cycle - 1]:
-            start = cycle * PERIOD
-            points.append(f"{start:g} {va * levels[cycle - 1]:g}")
-            points.append(f"{start + EDGE:g} {va * levels[cycle]:g}")
-    return f"v{name} {node}_drive 0 pwl({' '.join(points)})\nr{name} {node}_drive {node} 1k\n"
-
-
 # simulation
 
 def run_ngspice(deck_text, folder, name):
@@ -259,98 +251,72 @@ def map_text(results):
 
 # Reads alternate between opposite words, so every dout bit switches both ways, and
 # the last two writes flip every cell of their row. The same cycles give the power.
-OPERATIONS = [
-    ("idle",),
-    ("write", 0, 0x5555),
-    ("read", 0),
-    ("write", 15, 0xAAAA),
-    ("read", 15),
-    ("write", 15, 0x5555),
-    ("read", 15),
-    ("write", 0, 0xAAAA),
-    ("read", 0),
-    ("idle",),
+ACCESS_CYCLES = [
+    Cycle(0, 0, 0, 0),
+    Cycle(1, 1, 0, 0x5555),
+    Cycle(1, 0, 0, 0x5555),
+    Cycle(1, 1, 15, 0xAAAA),
+    Cycle(1, 0, 15, 0xAAAA),
+    Cycle(1, 1, 15, 0x5555),
+    Cycle(1, 0, 15, 0x5555),
+    Cycle(1, 1, 0, 0xAAAA),
+    Cycle(1, 0, 0, 0xAAAA),
+    Cycle(0, 0, 0, 0),
 ]
 POWER_CYCLES = range(1, 9)
 
 
-def expected_reads(operations):
-    words = {}
-    expected = {}
-    for cycle, operation in enumerate(operations):
-        if operation[0] == "write":
-            words[operation[1]] = operation[2]
-        elif operation[0] == "read":
-            expected[cycle] = words[operation[1]]
-    return expected
-
-
 def macro(env, code, with_power, folders):
     va, vmax = env["vdd"], env["vmax"]
-    operations = OPERATIONS
-    stop = edge_time(len(operations))
+    cycles = ACCESS_CYCLES
+    stop_ns = clock_rise_ns(len(cycles))
 
-    ce = [0 if operation[0] == "idle" else 1 for operation in operations]
-    we = [1 if operation[0] == "write" else 0 for operation in operations]
-    address = [operation[1] if len(operation) > 1 else 0 for operation in operations]
-    data = [operation[2] if operation[0] == "write" else 0 for operation in operations]
-
-    dout_pins = " ".join(f"dout{bit}" for bit in range(BITS))
-    din_pins = " ".join(f"din{bit}" for bit in range(BITS))
+    din = [f"din{bit}" for bit in range(BITS)]
+    dout = [f"dout{bit}" for bit in range(BITS)]
     lines = [
         preamble(f"access time and power on var_bank at code {code}", env, env["temp"], ["var_bank"], folders),
+        f".param vdd={va:g}",
         supplies(va, vmax),
-        clock(va),
-        pwl("ce", "ce", va, ce),
-        pwl("we", "we", va, we),
     ]
-    lines += [pwl(f"a{bit}", f"a{bit}", va, [value >> bit & 1 for value in address]) for bit in range(4)]
-    lines += [pwl(f"din{bit}", f"din{bit}", va, [value >> bit & 1 for value in data]) for bit in range(BITS)]
-    lines += [pwl(f"trim{bit}", f"trim{bit}", va, [code >> bit & 1] * len(operations)) for bit in range(3)]
+    lines += access_pins(cycles, din) + trim_pins(code)
     lines += [
-        f"xbank clk ce we a0 a1 a2 a3 {din_pins} trim0 trim1 trim2 {dout_pins} va vmax vss var_bank",
+        f"xbank clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax vss var_bank",
     ]
-    lines += [f"cdout{bit} dout{bit} 0 10f" for bit in range(BITS)]
-    vectors = "v(clk) " + " ".join(f"v(dout{bit})" for bit in range(BITS)) + " i(vva) i(vvmax)"
+    lines += [f"c{pin} {pin} 0 10f" for pin in dout]
+    names = ["v(clk)"] + [f"v({pin})" for pin in dout] + ["i(vva)", "i(vvmax)"]
+    vectors = " ".join(names)
     lines += [
         "",
         ".control",
         "set num_threads=1",
         XTRTOL,
-        "set wr_singlescale",
-        "set wr_vecnames",
         f"save {vectors}",
-        f"tran 0.1n {stop:g} 0 0.25n",
+        f"tran 0.1n {stop_ns:g}n 0 0.25n",
         f"wrdata macro.txt {vectors}",
         ".endc",
         ".end",
         "",
     ]
     run_ngspice("\n".join(lines), env["folder"], "macro")
-    columns = waveform.read_wrdata(env["folder"] / "macro.txt")
-    time = columns["time"] if "time" in columns else columns[next(iter(columns))]
+    time, values = read_wrdata(env["folder"] / "macro.txt", len(names))
+    columns = dict(zip(names, values))
+    traces = [columns[f"v({pin})"] for pin in dout]
     half = va / 2
 
     edges = waveform.crossings(time, columns["v(clk)"], half, +1)
-    if len(edges) < len(operations):
-        raise BenchError(f"macro: {len(edges)} clock edges, expected {len(operations)}")
+    if len(edges) < len(cycles):
+        raise BenchError(f"macro: {len(edges)} clock edges, expected {len(cycles)}")
 
-    wrong = []
-    for cycle, word in expected_reads(operations).items():
-        moment = edges[cycle] + PERIOD - 0.5e-9
-        index = next(k for k, t in enumerate(time) if t >= moment)
-        read = sum((columns[f"v(dout{bit})"][index] > half) << bit for bit in range(BITS))
-        if read != word:
-            wrong.append(f"cycle {cycle} read {read:04x}, expected {word:04x}")
-    if wrong:
-        print("macro reads wrong: " + "; ".join(wrong))
+    bad_bits, _ = score(cycles, time * 1e9, traces, half)
+    if bad_bits:
+        print(f"macro: {bad_bits} bits read back wrong")
         return None, None
 
     # the first read starts from an unknown word, so timing uses the reads after it
-    timed = [cycle for cycle, operation in enumerate(operations) if operation[0] == "read"][1:]
+    timed = [index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we][1:]
     access = []
-    for bit in range(BITS):
-        events = waveform.crossings(time, columns[f"v(dout{bit})"], half)
+    for bit, trace in enumerate(traces):
+        events = waveform.crossings(time, trace, half)
         delays = waveform.settling_delays([edges[cycle] for cycle in timed], events, PERIOD)
         if None in delays:
             print(f"macro: dout{bit} did not switch in every timed read")

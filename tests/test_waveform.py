@@ -72,31 +72,3 @@ def test_absorbing_supply_is_an_error():
 def test_window_outside_the_waveform_is_an_error():
     with pytest.raises(ValueError):
         waveform.average_supply_power([0.0, 1.0], [(1.0, [-1.0, -1.0])], 0.5, 2.0)
-
-
-def test_wrdata_file(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text(" time v(clk) v(dout0)\n 0 0 1.3\n 1e-9 1.3 1.3\n 2e-9 1.3 0\n")
-    columns = waveform.read_wrdata(path)
-    assert columns["v(clk)"] == [0.0, 1.3, 1.3]
-    assert columns["v(dout0)"][2] == 0.0
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " time v(clk)\n 0 0\n",
-    " time v(clk)\n 0 0\n 1e-9\n",
-    " time v(clk)\n 0 0\n 1e-9 abc\n",
-    " time v(clk)\n 0 0\n 0 1\n",
-    " time v(clk)\n 0 0\n 1e-9 nan\n",
-])
-def test_garbled_wrdata_is_rejected(tmp_path, text):
-    path = tmp_path / "wave.txt"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        waveform.read_wrdata(path)
-
-
-def test_missing_wrdata_is_an_error(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        waveform.read_wrdata(tmp_path / "none.txt")

@@ -1,31 +1,4 @@
-import math
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: too few lines for a waveform")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise ValueError(f"{path}: repeated column names {names}")
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable number in {fields}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise ValueError(f"{path}: time does not increase")
-    return columns
+"""Timing and power measurements on transient waveforms."""
 
 
 def crossings(time, values, level, direction=0):
