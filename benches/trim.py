@@ -250,7 +250,10 @@ def map_text(results):
 # access time and power on the whole macro
 
 # Reads alternate between opposite words, so every dout bit switches both ways, and
-# the last two writes flip every cell of their row. The same cycles give the power.
+# the last two writes flip every cell of their row. din is 0 in every read, so half of
+# the data flip-flops fall at each timed read's edge, under a bit whose dout rises: of the
+# din patterns run (design note "Access time depends on din activity") the slowest.
+# The same cycles give the power.
 ACCESS_CYCLES = [
     Cycle(0, 0, 0, 0),
     Cycle(1, 1, 0, 0x5555),
@@ -263,6 +266,7 @@ ACCESS_CYCLES = [
     Cycle(1, 0, 0, 0xAAAA),
     Cycle(0, 0, 0, 0),
 ]
+DIN_IN_READS = 0x0000
 POWER_CYCLES = range(1, 9)
 
 
@@ -278,7 +282,7 @@ def macro(env, code, with_power, folders):
         f".param vdd={va:g}",
         supplies(va, vmax),
     ]
-    lines += access_pins(cycles, din) + trim_pins(code)
+    lines += access_pins(cycles, din, word_in_reads=DIN_IN_READS) + trim_pins(code)
     lines += [
         f"xbank clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax vss var_bank",
     ]

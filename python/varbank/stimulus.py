@@ -29,10 +29,25 @@ def static_pin(name, level):
     return [f"v{name} {name}_s 0 {'{vdd}' if level else '0'}", f"r{name} {name}_s {name} 1k"]
 
 
-def access_pins(cycles, data_pins):
+def data_levels(cycles, bit, word_in_reads=None):
+    """Levels of one data pin, cycle by cycle.
+
+    The pin carries the written word in write cycles and keeps it in idle cycles.
+    In reads it keeps it too or, where word_in_reads is given, carries that word.
+    """
+    levels, held = [], 0
+    for cycle in cycles:
+        if cycle.ce and cycle.we:
+            held = (cycle.data >> bit) & 1
+        reading = cycle.ce and not cycle.we
+        levels.append((word_in_reads >> bit) & 1 if reading and word_in_reads is not None else held)
+    return levels
+
+
+def access_pins(cycles, data_pins, word_in_reads=None):
     """Lines for clk, ce, we, a0..a3 and the data pins, all through 1 kohm with 100 ps edges.
 
-    A data pin carries the written word in write cycles and keeps it through reads.
+    The data pins follow data_levels.
     """
     changes = [input_change_ns(index) for index in range(len(cycles))]
     lines = pin("clk", clock(len(cycles)))
@@ -41,12 +56,7 @@ def access_pins(cycles, data_pins):
     for bit in range(4):
         lines += pin(f"a{bit}", pwl([(cycle.address >> bit) & 1 for cycle in cycles], changes))
     for bit, name in enumerate(data_pins):
-        levels, held = [], 0
-        for cycle in cycles:
-            if cycle.ce and cycle.we:
-                held = (cycle.data >> bit) & 1
-            levels.append(held)
-        lines += pin(name, pwl(levels, changes))
+        lines += pin(name, pwl(data_levels(cycles, bit, word_in_reads), changes))
     return lines
 
 

@@ -27,8 +27,8 @@ self-test and a short Python procedure choose.
 
 Every figure below comes from the schematic with estimated wire loads (no
 layout is drawn yet). Unless the table says otherwise, the run that made it is
-the run of `.ci/run` on a clean clone of commit f14efcd, started
-2026-12-24 00:55 UTC, which ended SIGNOFF OPEN after 77 minutes
+the run of `.ci/run` on a clean clone of commit 01fa566, started
+2026-12-24 03:24 UTC, which ended SIGNOFF OPEN after 75 minutes.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -38,9 +38,9 @@ the run of `.ci/run` on a clean clone of commit f14efcd, started
 | standby_leakage: current from Va and Vmax, clock stopped | reported | 5.42 uA, 0.984 uA, 28.5 uA, 26.4 uA, 2.78 uA | tt, ss_cold, ff_hot, fs_cold, sf_hot at 125 C |
 | trim_window: chosen code and neighbours failing | 0 | 0 at each corner | every corner |
 | chosen code, search window | | 4, [1, 7] | every corner |
-| access_time: clk to dout after trim | at most 6 ns | 6.447 ns (missed, pending) | ss_cold |
-| access time at the other corners | | 4.46 ns, 3.217 ns, 1.976 ns, 2.198 ns | tt, ff_hot, fs_cold, sf_hot |
-| power: write and read at 50 MHz | at most 400 uW | 124.4 uW | tt |
+| access_time: clk to dout after trim | at most 6 ns | 6.396 ns (missed, pending) | ss_cold |
+| access time at the other corners | | 4.459 ns, 2.938 ns, 1.947 ns, 2.179 ns | tt, ff_hot, fs_cold, sf_hot |
+| power: write and read at 50 MHz | at most 400 uW | 122.4 uW | tt |
 | write margin, mean less 5 sigma | at least 0.2 V | 0.655 V (0.821 V, sigma 33.3 mV) | ss_cold, 50 samples |
 | hold margin, mean less 5 sigma | at least 0.15 V | 0.430 V (0.507 V, sigma 15.4 mV) | ff_hot, 50 samples |
 | read current over 15-port leakage at 5 sigma | at least 20 | 33,300 (77.1 uA over 2.31 nA) | ff_hot, 50 samples |
