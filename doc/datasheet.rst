@@ -79,6 +79,11 @@ on the write bitlines and the selected WWL rises to Vmax. When clk falls the
 wordlines fall and the read bitlines are precharged to Va. dout changes only in
 a read. With ce low no phase starts.
 
+Access time runs from clk to the last dout, both at half Va, with din at 0 in
+the read cycles. din switching at a read's edge lengthens that read: by
+0.25 ns at ff_hot, and not measurably at tt and ss_cold (CI runs of commits
+01fa566 and 02610eb; design note "Access time depends on din activity").
+
 The trim code may change only after a rising edge that has captured ce low,
 and it must be settled before the next edge that captures ce high. A read
 captured at the edge before the change is still being sensed during that

@@ -12,6 +12,9 @@ Cause: the plan's budget put sae three steps above the lowest passing code at
 1, but the replica wordline adds 0.3 ns ahead of the chain and the steps of the
 chain are 0.23 to 0.46 ns at ss_cold rather than 0.3 ns.
 
+The CI run of commit 02610eb, with din at 0 in the read cycles, measured
+6.396 ns there (design note "Access time depends on din activity").
+
 Not fixed yet. The row stands in the pending list with its figure. Shorter
 steps in the chain, or a phase delay of three stages instead of four, each
 take about 0.5 ns off, and either must be checked again against the address

@@ -27,8 +27,8 @@ self-test and a short Python procedure choose.
 
 Every figure below comes from the schematic with estimated wire loads (no
 layout is drawn yet). Unless the table says otherwise, the run that made it is
-the run of `.ci/run` on a clean clone of commit 01fa566, started
-2026-12-24 03:24 UTC, which ended SIGNOFF OPEN after 75 minutes.
+the run of `.ci/run` on a clean clone of commit 02610eb, started
+2026-12-24 05:14 UTC, which ended SIGNOFF OPEN after 79 minutes.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -39,8 +39,8 @@ the run of `.ci/run` on a clean clone of commit 01fa566, started
 | trim_window: chosen code and neighbours failing | 0 | 0 at each corner | every corner |
 | chosen code, search window | | 4, [1, 7] | every corner |
 | access_time: clk to dout after trim | at most 6 ns | 6.396 ns (missed, pending) | ss_cold |
-| access time at the other corners | | 4.459 ns, 2.938 ns, 1.947 ns, 2.179 ns | tt, ff_hot, fs_cold, sf_hot |
-| power: write and read at 50 MHz | at most 400 uW | 122.4 uW | tt |
+| access time at the other corners | | 4.459 ns, 3.184 ns, 1.94 ns, 2.199 ns | tt, ff_hot, fs_cold, sf_hot |
+| power: write and read at 50 MHz | at most 400 uW | 124.3 uW | tt |
 | write margin, mean less 5 sigma | at least 0.2 V | 0.655 V (0.821 V, sigma 33.3 mV) | ss_cold, 50 samples |
 | hold margin, mean less 5 sigma | at least 0.15 V | 0.430 V (0.507 V, sigma 15.4 mV) | ff_hot, 50 samples |
 | read current over 15-port leakage at 5 sigma | at least 20 | 33,300 (77.1 uA over 2.31 nA) | ff_hot, 50 samples |
@@ -49,6 +49,9 @@ the run of `.ci/run` on a clean clone of commit 01fa566, started
 | self-test flow slack and violations | | not built (pending) | |
 | address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.341 mV | tt, 27 C |
 | floating_rbl_margin (project): 1-read above the trip at sae | at least 100 mV | 622 mV | tt |
+
+Access time is taken with din at 0 in the read cycles, since din switching at
+a read's edge lengthens the read (datasheet, section Operation).
 
 The write margin at fs_cold, with Va above Vmax, was run once outside CI with
 50 samples (`signoff sim` of the write_margin bench at fs_cold, 2026-12-23):
