@@ -30,8 +30,8 @@ reads up to 0.07 ns later again. At tt and ss_cold the figure did not move.
 
 The access deck of the first run at ff_hot was also run by hand with other din
 patterns. Those runs used ngspice outside signoff's environment, and the din 0
-case gave 3.28 ns there against 3.184 ns in CI for the same deck, so they
-compare only with each other: din 0 3.28 ns, din the complement of the word
+case gave 3.28 ns there against 3.184 ns in CI for a deck that differs only in
+din after the last timed read, so they compare only with each other: din 0 3.28 ns, din the complement of the word
 written 3.26 ns, the words 0x0000 and 0xFFFF with din the complement 3.24 ns.
 din held was not run by hand.
 
