@@ -303,6 +303,8 @@ def macro(env, code, with_power, folders):
     ]
     run_ngspice("\n".join(lines), env["folder"], "macro")
     time, values = read_wrdata(env["folder"] / "macro.txt", len(names))
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BenchError("macro: time does not increase in macro.txt")
     columns = dict(zip(names, values))
     traces = [columns[f"v({pin})"] for pin in dout]
     half = va / 2
