@@ -10,9 +10,9 @@ ROWS = 16
 COLUMNS = 16
 HERE = Path(__file__).resolve().parent
 
-# wire loads at 0.2 fF/um, bitcell pitch 2.7 um along the bitlines, 1.5 um along the wordline
+# wire loads at 0.2 fF/um, bitcell pitch 1.5 um along the wordline; the column's own
+# bitline wire comes from its layout's extraction
 WIRE_FF_PER_UM = 0.2
-BITLINE_FF = WIRE_FF_PER_UM * ROWS * 2.7
 WORDLINE_FF = WIRE_FF_PER_UM * 40.0
 # one column's share of a periphery net that runs across the array
 ACROSS_COLUMN_FF = WIRE_FF_PER_UM * COLUMNS * 1.5 / COLUMNS
@@ -36,11 +36,6 @@ def column():
         lines.append(f"xcell{row} wwl{row} rwl{row} wbl wblb rbl va vss bitcell")
     lines += ["xdrv d we_en pre_b wbl wblb rbl va vss write_driver",
               "xsense rbl sae q va vss sense_latch",
-              "",
-              "* bitline wire",
-              f"cwbl wbl vss {BITLINE_FF:.2f}f",
-              f"cwblb wblb vss {BITLINE_FF:.2f}f",
-              f"crbl rbl vss {BITLINE_FF:.2f}f",
               ".ends column"]
     return "\n".join(lines) + "\n"
 
