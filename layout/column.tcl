@@ -1,0 +1,432 @@
+# drawing helpers, in um; every shape goes through the placement of the block being drawn
+
+set origin_x 0.0
+set origin_y 0.0
+set mirror_y 1
+
+proc place {x y {mirror 1}} {
+    global origin_x origin_y mirror_y
+    set origin_x $x
+    set origin_y $y
+    set mirror_y $mirror
+}
+
+# the manufacturing grid is 5 nm
+proc grid {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    global origin_x origin_y mirror_y
+    set xa [expr {$origin_x + $x0}]
+    set xb [expr {$origin_x + $x1}]
+    set ya [expr {$origin_y + $mirror_y * $y0}]
+    set yb [expr {$origin_y + $mirror_y * $y1}]
+    box values [grid [expr {min($xa, $xb)}]] [grid [expr {min($ya, $yb)}]] \
+        [grid [expr {max($xa, $xb)}]] [grid [expr {max($ya, $yb)}]]
+    paint $layer
+}
+
+# square cut of a contact layer centred on x y, with the size the layer needs
+proc cut {layer x y {size 0.17}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# local interconnect over a 0.17 contact, 0.08 beyond it along x or y
+proc li_pad {x y {along y}} {
+    if {$along eq "y"} {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    } else {
+        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    }
+}
+
+# li to metal1, metal1 0.06 beyond the cut along x or y
+proc mcon {x y {along y}} {
+    cut mcon $x $y
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    } else {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+}
+
+# metal1 to metal2, both metals 0.03 beyond the 0.26 via along x or y
+proc via1 {x y {along y}} {
+    cut via1 $x $y 0.26
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+}
+
+# metal2 to metal3
+proc via2 {x y} {
+    cut via2 $x $y 0.28
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# poly contact with its poly pad, 0.08 of poly and li along y
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    cut pc $x $y
+    li_pad $x $y y
+}
+
+# a diffusion strip along x with gates across it
+# items: c (contact), g (gate of 0.15), or g<L> (gate of length L); x is the left end of the strip.
+# Returns the centre x of every item. Contacts taller than 0.17 are drawn on wide devices.
+proc strip {kind x y width items} {
+    set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set centres {}
+    set position $x
+    set previous ""
+    foreach item $items {
+        if {[string is double -strict $item]} {
+            set position [expr {$position + $item}]
+            lappend centres $position
+            continue
+        }
+        if {$item eq "c"} {
+            if {$previous eq ""} {
+                set position [expr {$position + 0.06}]
+            } else {
+                set position [expr {$position + 0.055}]
+            }
+            lappend centres [expr {$position + 0.085}]
+            set position [expr {$position + 0.17}]
+        } else {
+            set length [expr {$item eq "g" ? 0.15 : [string range $item 1 end]}]
+            if {$previous eq "c"} {
+                set position [expr {$position + 0.055}]
+            } elseif {$previous ne ""} {
+                set position [expr {$position + 0.21}]
+            } else {
+                set position [expr {$position + 0.25}]
+            }
+            lappend centres [expr {$position + $length / 2.0}]
+            set position [expr {$position + $length}]
+        }
+        set previous $item
+    }
+    set position [expr {$position + ($previous eq "c" ? 0.06 : 0.25)}]
+    rect $diffusion $x $y $position [expr {$y + $width}]
+
+    set middle [expr {$y + $width / 2.0}]
+    foreach item $items centre $centres {
+        if {[string is double -strict $item]} {
+            continue
+        }
+        if {$item eq "c"} {
+            if {$width >= 1.0} {
+                set reach [expr {$width / 2.0 - 0.12}]
+                rect $contact [expr {$centre - 0.085}] [expr {$middle - $reach}] [expr {$centre + 0.085}] [expr {$middle + $reach}]
+                rect li [expr {$centre - 0.085}] [expr {$middle - $reach - 0.08}] [expr {$centre + 0.085}] [expr {$middle + $reach + 0.08}]
+            } else {
+                cut $contact $centre $middle
+                li_pad $centre $middle y
+            }
+        } else {
+            set length [expr {$item eq "g" ? 0.15 : [string range $item 1 end]}]
+            set half [expr {$length / 2.0}]
+            rect poly [expr {$centre - $half}] [expr {$y - 0.13}] [expr {$centre + $half}] [expr {$y + $width + 0.13}]
+        }
+    }
+    return $centres
+}
+
+proc label_port {name layer x0 y0 x1 y1 index} {
+    global origin_x origin_y mirror_y
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}
+
+# bitcell, drawn about the bottom edge of its 6T strip; mirrored cells share the
+# va tap at the top and the vss tap at the bottom
+set cell_top 2.59
+set cell_bottom -2.14
+set cell_height [expr {$cell_top - $cell_bottom}]
+set pitch 2.28
+# bitlines and supply straps on metal2, centre x from the 6T strip's first contact
+set track_wbl 0.0
+set track_rbl 0.456
+set track_vss 0.9
+set track_va 1.3
+set track_wblb 1.72
+
+proc bitcell {} {
+    global track_wbl track_rbl track_vss track_va track_wblb cell_top cell_bottom
+
+    set wn 0.64
+    set wp 0.42
+    set pullup_y 1.775
+    set read_y -1.42
+    set pullup_top [expr {$pullup_y + $wp}]
+    set pullup_middle [expr {$pullup_y + $wp / 2.0}]
+    rect nwell -0.28 [expr {$pullup_y - 0.18}] 2.0 $cell_top
+
+    # devices: 6T strip wbl|wwl|q|qb|vss|q|qb|wwl|wblb, pull-ups q|qb|va|q|qb, read port rbl|rwl|rmid|qb|vss
+    set six [strip n -0.145 0.0 $wn {c g c g c g c g c}]
+    strip p 0.285 $pullup_y $wp {c g c g c}
+    strip n -0.075 $read_y $wn {c g g c}
+    lassign $six c0 g1 c1 g2 c2 g3 c3 g4 c4
+
+    # gates: qb runs through all three strips, q through two, wordline gates down to their contacts
+    rect poly 0.57 [expr {$read_y - 0.13}] 0.72 [expr {$pullup_top + 0.13}]
+    rect poly 1.0 -0.13 1.15 [expr {$pullup_top + 0.13}]
+    rect poly 0.14 -0.275 0.29 0.77
+    rect poly 1.43 -0.275 1.58 0.77
+    rect poly 0.21 -1.695 0.36 -0.65
+    poly_contact 0.215 -0.275
+    poly_contact 1.505 -0.275
+    poly_contact 0.225 -1.695
+
+    # cross-coupling: q on li to the q gate, qb on li to the qb gate, and each storage
+    # node's two drains joined on metal1
+    poly_contact 1.075 0.915
+    rect li 0.345 0.155 0.515 1.08
+    rect li 0.345 0.75 1.16 1.08
+    poly_contact 0.645 1.455
+    rect li 0.56 1.29 1.375 1.62
+    rect li 1.205 1.29 1.375 [expr {$pullup_middle + 0.165}]
+    foreach x {0.43 1.29} {
+        mcon $x 0.32
+        mcon $x $pullup_middle
+        rect m1 [expr {$x - 0.115}] 0.175 [expr {$x + 0.115}] [expr {$pullup_middle + 0.145}]
+    }
+
+    # supplies: pull-up sources to the n tap, both pull-down sources to the p tap; the taps,
+    # their contacts and the rails are centred on the cell edges and drawn whole by both cells
+    rect li 0.775 [expr {$pullup_middle - 0.165}] 0.945 [expr {$cell_top + 0.165}]
+    rect li 0.775 [expr {$cell_bottom - 0.165}] 0.945 0.485
+    rect nsd -0.1 [expr {$cell_top - 0.125}] 1.82 [expr {$cell_top + 0.125}]
+    rect psd -0.28 [expr {$cell_bottom - 0.125}] 2.0 [expr {$cell_bottom + 0.125}]
+    cut nsc 0.86 $cell_top
+    cut psc 0.86 $cell_bottom
+    cut mcon 0.86 $cell_top
+    cut mcon 0.86 $cell_bottom
+    rect m1 -0.28 [expr {$cell_top - 0.14}] 2.0 [expr {$cell_top + 0.14}]
+    rect m1 -0.28 [expr {$cell_bottom - 0.14}] 2.0 [expr {$cell_bottom + 0.14}]
+    via1 $track_va $cell_top
+    via1 $track_vss $cell_bottom
+
+    # wordlines on metal1
+    mcon 0.215 -0.275 x
+    mcon 1.505 -0.275 x
+    mcon 0.225 -1.695 x
+    rect m1 -0.28 -0.39 2.0 -0.16
+    rect m1 -0.28 -1.81 2.0 -1.58
+
+    # bitlines: write bitlines straight up from the 6T strip ends, rbl jogged right on metal1
+    mcon $c0 0.32
+    via1 $c0 0.32
+    mcon $c4 0.32
+    via1 $c4 0.32
+    mcon 0.07 -1.10 x
+    rect m1 -0.075 -1.23 0.616 -0.97
+    via1 $track_rbl -1.10 x
+}
+
+# poly contact with li along x, for gates next to a contact's li
+proc poly_contact_x {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    cut pc $x $y
+    li_pad $x $y x
+}
+
+# write driver below the array, in four slices each drawn from its own top. The wbl tristate
+# sits on the left and the wblb tristate on the right, so that we_en, en_b and db run down a
+# channel beside each one; wbl and wblb end on their tristates.
+proc write_driver {base} {
+    global shift_x
+
+    set wn_stack 1.5
+    set wp_stack 4.0
+    set wp_en 2.0
+    set wn_en 1.5
+    set wn_db 0.84
+    set wp_db 1.5
+    set wn_dd 1.0
+    set wp_dd 3.0
+
+    # wbl tristate: wbl|we_en|db|vss over wbl|en_b|db|va
+    place $shift_x $base 1
+    strip n -0.145 -1.9 $wn_stack {c g g c}
+    rect li 0.705 -0.44 0.945 -0.165
+    mcon 0.0 -0.75
+    via1 0.0 -0.75
+    mcon 0.0 -1.6
+    rect m1 -0.115 -3.095 0.115 -0.6
+    poly_contact_x 0.155 -2.175
+    rect li 0.07 -2.26 0.485 -2.09
+    mcon 0.4 -2.175 x
+
+    rect nwell -0.325 -6.86 2.045 -2.5
+    strip p -0.145 -6.68 $wp_stack {c g g c}
+    rect poly 0.5 -2.55 0.65 -2.03
+    mcon 0.0 -2.95
+    rect li 0.705 -3.335 1.465 -3.165
+    rect nsd 1.205 -3.455 1.465 -3.045
+    cut nsc 1.3 -3.25
+    cut mcon 1.3 -3.25
+    via1 1.3 -3.25
+
+    # we_en lands at x 0, where wbl has ended, and runs down the channel at x 0.3
+    rect m1 0.33 -4.66 0.47 -2.29
+    via1 0.0 -4.5
+    via2 0.0 -4.5
+    rect m1 0.0 -4.66 0.47 -4.34
+    rect m1 0.23 -18.81 0.37 -4.34
+
+    # en_b and db gates below the wbl tristate; db runs down the channel at x -0.05
+    rect poly 0.14 -7.0 0.29 -6.81
+    poly_contact 0.155 -7.0
+    rect poly 0.5 -7.54 0.65 -6.81
+    poly_contact 0.575 -7.54
+    rect li 0.07 -7.165 1.805 -6.835
+    rect li -0.135 -7.625 0.66 -7.455
+    mcon -0.05 -7.54
+    rect m1 -0.12 -20.5 0.02 -7.54
+
+    # en inverter: va|we_en|en_b over vss|we_en|en_b
+    place $shift_x [expr {$base - 7.4}] 1
+    rect nwell -0.325 -2.18 2.045 0.54
+    strip p 1.145 -2.0 $wp_en {c g c}
+    rect li 1.635 -0.04 1.805 0.565
+    mcon 1.29 -0.3
+    via1 1.3 -0.3
+    rect poly 1.43 -2.52 1.58 -2.13
+    poly_contact 1.38 -2.345
+    mcon 1.38 -2.345 x
+    rect m1 0.23 -2.46 1.525 -2.23
+    strip n 1.145 -4.15 $wn_en {c g c}
+    rect li 1.635 -2.69 1.805 -1.96
+    mcon 1.29 -3.85
+    rect m1 0.77 -3.965 1.405 -3.735
+    via1 0.9 -3.85
+
+    # wblb tristate: va|dd|en_b|wblb over vss|dd|we_en|wblb
+    place $shift_x [expr {$base - 12.4}] 1
+    rect nwell -0.325 -4.18 2.045 0.18
+    rect poly 1.43 0.13 1.58 0.325
+    poly_contact 1.63 0.325
+    rect li 1.545 0.4 1.805 0.89
+    strip p 0.785 -4.0 $wp_stack {c g g c}
+    mcon 0.93 -0.45
+    rect m1 0.815 -0.595 1.43 -0.305
+    via1 1.3 -0.45
+    mcon 1.72 -0.35
+    via1 1.72 -0.35
+    rect nsd 0.1 -1.2 0.5 -0.7
+    cut nsc 0.3 -0.95
+    rect li 0.135 -1.035 1.015 -0.865
+    strip n 0.785 -6.02 $wn_stack {c g g c}
+    rect poly 1.07 -4.39 1.22 -4.13
+    mcon 0.93 -5.27
+    via1 0.9 -5.27
+    mcon 1.72 -4.9
+    via1 1.72 -4.9
+    rect psd 0.1 -5.52 0.5 -5.02
+    cut psc 0.3 -5.27
+    rect li 0.135 -5.355 1.015 -5.185
+
+    # dd and we_en gates of the wblb tristate
+    rect poly 1.07 -6.295 1.22 -6.02
+    poly_contact_x 1.085 -6.295
+    rect poly 1.43 -6.295 1.58 -6.02
+    poly_contact_x 1.625 -6.295
+    mcon 1.625 -6.295 x
+    rect m1 0.23 -6.41 1.77 -6.18
+
+    # db and dd inverters: db|d|vss and dd|db|vss over db|d|va and dd|db|va
+    place $shift_x [expr {$base - 19.2}] 1
+    strip n -0.145 -0.84 $wn_db {c g c}
+    strip n 1.0 -1.0 $wn_dd {c g c}
+    rect li 1.06 -0.04 1.23 0.59
+    mcon 0.0 -0.42
+    mcon 0.43 -0.42
+    mcon 1.575 -0.42
+    rect m1 0.315 -0.58 1.69 -0.26
+    via1 0.9 -0.42
+    rect poly 1.285 -1.78 1.435 -1.0
+    poly_contact 1.485 -1.3
+    mcon 1.485 -1.3 x
+    rect m1 -0.12 -1.415 1.63 -1.185
+    rect m1 -0.12 -2.095 0.02 -1.185
+
+    rect nwell -0.325 -5.43 2.045 -1.47
+    strip p -0.145 -3.15 $wp_db {c g c}
+    strip p 1.0 -4.65 $wp_dd {c g c}
+    rect poly 0.14 -1.78 0.29 -0.97
+    rect li 1.06 -1.69 1.23 -0.96
+    mcon 0.0 -1.95
+    mcon 0.43 -2.4
+    mcon 1.575 -2.4
+    rect m1 0.315 -2.56 1.69 -2.24
+    via1 1.3 -2.4
+    rect nsd 1.3 -5.25 1.85 -4.92
+    cut nsc 1.575 -5.085
+    rect li 1.49 -5.25 1.66 -4.61
+
+    # d lands on the inverter's gate from its metal2 pin
+    rect poly 0.14 -3.47 0.29 -3.15
+    poly_contact 0.215 -3.47
+    rect li -0.085 -3.555 0.30 -3.385
+    mcon 0.0 -3.47
+    via1 0.0 -3.47
+}
+
+load column
+drc off
+
+# array: cell 0 at the bottom, pairs mirrored about their shared va tap
+set shift_x 0.28
+set array_bottom 0.0
+for {set row 0} {$row < 16} {incr row} {
+    set pair [expr {$row / 2}]
+    set pair_base [expr {$array_bottom + $pair * 2 * $cell_height}]
+    if {$row % 2 == 0} {
+        place $shift_x [expr {$pair_base - $cell_bottom}] 1
+    } else {
+        place $shift_x [expr {$pair_base + 2 * $cell_height + $cell_bottom}] -1
+    }
+    bitcell
+}
+set array_top [expr {$array_bottom + 16 * $cell_height}]
+place $shift_x 0.0 1
+foreach track [list $track_wbl $track_rbl $track_vss $track_va $track_wblb] {
+    rect m2 [expr {$track - 0.13}] $array_bottom [expr {$track + 0.13}] $array_top
+}
+
+write_driver 0.0
+place $shift_x 0.0 1
+foreach {track top bottom} [list $track_wbl 0.0 -0.91 $track_wblb 0.0 -17.46 $track_va 0.0 -25.0 $track_vss 0.0 -25.0 $track_rbl 0.0 -25.0] {
+    rect m2 [expr {$track - 0.13}] $bottom [expr {$track + 0.13}] $top
+}
+
+# ports
+place $shift_x 0.0 1
+for {set row 0} {$row < 16} {incr row} {
+    set pair [expr {$row / 2}]
+    set pair_base [expr {$array_bottom + $pair * 2 * $cell_height}]
+    if {$row % 2 == 0} {
+        set edge [expr {$pair_base - $cell_bottom}]
+        set mirror 1
+    } else {
+        set edge [expr {$pair_base + 2 * $cell_height + $cell_bottom}]
+        set mirror -1
+    }
+    set wwl_y [expr {$edge - $mirror * 0.275}]
+    set rwl_y [expr {$edge - $mirror * 1.695}]
+    label_port wwl$row m1 -0.28 [expr {$wwl_y - 0.115}] -0.05 [expr {$wwl_y + 0.115}] [expr {$row + 1}]
+    label_port rwl$row m1 -0.28 [expr {$rwl_y - 0.115}] -0.05 [expr {$rwl_y + 0.115}] [expr {$row + 17}]
+}
+rect m3 -0.28 -4.665 2.0 -4.335
+label_port we_en m3 -0.28 -4.665 0.1 -4.335 34
