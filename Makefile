@@ -2,13 +2,21 @@ PYTHON ?= python3
 CONFIG := signoff/var_bank.toml
 CORNER ?= tt
 
-.PHONY: all netlists test check signoff sim-% clean
+.PHONY: all netlists layout test check signoff sim-% clean
 
 all: netlists
 
 netlists:
 	$(PYTHON) circuits/generate.py
 	$(PYTHON) benches/generate.py
+
+layout: build/column.gds
+
+build/column.mag: build/column.gds
+
+build/column.gds: layout/column.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

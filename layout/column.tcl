@@ -371,9 +371,6 @@ proc write_driver {base} {
     mcon 1.575 -2.4
     rect m1 0.315 -2.56 1.69 -2.24
     via1 1.3 -2.4
-    rect nsd 1.3 -5.25 1.85 -4.92
-    cut nsc 1.575 -5.085
-    rect li 1.49 -5.25 1.66 -4.61
 
     # d lands on the inverter's gate from its metal2 pin
     rect poly 0.14 -3.47 0.29 -3.15
@@ -381,6 +378,228 @@ proc write_driver {base} {
     rect li -0.085 -3.555 0.30 -3.385
     mcon 0.0 -3.47
     via1 0.0 -3.47
+}
+
+# precharge and sense latch below the write driver. The sense inverter's two devices face
+# each other across their rbl contact, both with s on the left.
+proc sense_latch {base} {
+    global shift_x
+
+    set wp_pre 1.0
+    set wp_sense 2.0
+    set wn_sense 0.42
+    set ln_sense 1.0
+    set w_master 0.42
+    set wp_master_inv 1.5
+    set wn_master_inv 0.84
+    set wp_slave_inv 1.5
+    set wn_slave_inv 0.84
+    set w_slave_gate 0.84
+    set w_slave_feedback 0.42
+    set wp_clock 0.84
+    set wn_clock 0.42
+    set wp_out 2.0
+    set wn_out 1.0
+
+    # precharge va|pre_b|rbl under the rbl track, in the nwell of the db and dd inverters
+    place $shift_x $base 1
+    rect nwell -0.325 -3.66 2.045 -0.3
+    strip p 0.311 -1.0 $wp_pre {c g c}
+    mcon 0.456 -0.5
+    via1 0.456 -0.5
+    mcon 0.886 -0.5 x
+    rect m1 0.741 -0.615 1.43 -0.385
+    via1 1.3 -0.5
+    rect poly 0.596 0.13 0.746 0.42
+    poly_contact 0.671 0.42
+    mcon 0.671 0.42 x
+    rect m1 0.526 0.305 1.85 0.535
+    via1 1.72 0.42
+    via2 1.72 0.42
+    rect m3 -0.28 0.255 2.0 0.585
+
+    # sense inverter: s|rbl|va over s|rbl|vss, rbl contacted midway between them
+    strip p 0.64 -3.48 $wp_sense {c g c}
+    mcon 1.215 -2.48
+    via1 1.3 -2.48
+    rect nsd -0.145 -2.73 0.37 -2.23
+    cut nsc 0.1 -2.48
+    rect li 0.015 -2.645 0.185 -2.315
+    mcon 0.1 -2.48
+    rect m1 -0.015 -2.595 1.43 -2.365
+    rect poly 0.925 -3.95 1.075 -3.48
+    poly_contact 1.0 -3.8
+    mcon 1.0 -3.8 x
+    via1 0.456 -3.8 x
+    rect m1 0.296 -3.915 1.145 -3.685
+    rect li 0.275 -3.44 0.87 -3.27
+    rect li 0.275 -4.2 0.445 -3.27
+    strip n 0.215 -4.5 $wn_sense [list c g$ln_sense c]
+    mcon 1.64 -4.29
+    rect m1 0.77 -4.405 1.755 -4.175
+    via1 0.9 -4.29
+
+    # master latch: s|saeb|m1|sae|m2|vss over s|sae|m1|saeb|m2|va. sae crosses on metal1,
+    # saeb on poly; s joins its two contacts along the left edge.
+    place $shift_x [expr {$base - 4.98}] 1
+    strip n -0.145 -0.42 $w_master {c g 0.125 c 0.185 g g c}
+    rect li -0.085 0.525 0.445 0.695
+    rect li -0.085 -0.045 0.085 0.695
+    mcon 0.0 -0.21
+    rect m1 -0.27 -0.355 0.115 -0.065
+    rect m1 -0.27 -2.275 -0.13 -0.065
+    rect poly 0.88 -0.695 1.03 -0.42
+    poly_contact 0.895 -0.695
+    mcon 0.895 -0.695
+    rect m1 0.78 -0.81 1.85 -0.58
+    via1 1.72 -0.695
+    rect m1 0.825 -1.71 0.965 -0.58
+    rect m1 0.1 -1.71 0.965 -1.48
+    rect poly 0.14 -1.22 0.29 -0.42
+    rect poly 0.14 -1.22 1.03 -1.07
+    rect poly 0.88 -1.92 1.03 -1.07
+    rect poly 0.14 -1.92 0.29 -1.595
+    poly_contact 0.215 -1.595
+    mcon 0.215 -1.595
+    rect poly 1.24 -2.34 1.39 -0.42
+    rect li 0.47 -3.6 0.64 -0.045
+    mcon 1.53 -0.21
+    rect m1 0.77 -0.325 1.645 -0.095
+    via1 0.9 -0.21
+
+    rect nwell -0.325 -5.6 2.045 -1.74
+    strip p -0.145 -2.34 $w_master {c g 0.125 c 0.185 g g c}
+    mcon 0.0 -2.13
+    rect m1 -0.27 -2.275 0.115 -1.985
+    mcon 1.53 -2.13
+    via1 1.3 -2.13
+    rect m1 1.17 -2.245 1.645 -2.015
+
+    # saeb, m2 and m1 gates under the master latch
+    rect poly 0.88 -2.66 1.03 -2.34
+    poly_contact 0.895 -2.66
+    mcon 0.895 -2.66 x
+    via1 0.456 -2.66 x
+    rect m1 0.296 -2.775 1.04 -2.545
+    rect poly 1.24 -3.2 1.39 -2.34
+    poly_contact 1.315 -3.2
+    mcon 1.315 -3.2 x
+    rect m1 0.255 -3.315 1.46 -3.085
+    rect m1 0.255 -4.345 0.485 -3.085
+    rect poly 0.51 -3.79 0.66 -3.6
+    poly_contact 0.585 -3.6
+
+    # master and slave inverters: m2|m1|va|n1|n2 over m2|m1|vss|n1|n2
+    strip p 0.225 -5.42 $wp_master_inv {c g c g c}
+    mcon 0.37 -4.2
+    mcon 0.8 -5.05
+    rect m1 0.685 -5.195 1.87 -4.905
+    via1 1.3 -5.05
+    rect nsd 1.645 -5.2 1.865 -4.6
+    cut nsc 1.755 -4.9
+    rect li 1.67 -5.065 1.84 -4.735
+    mcon 1.755 -4.9
+    strip n 0.225 -6.79 $wn_master_inv {c g c g c}
+    rect poly 0.51 -5.82 0.66 -5.55
+    rect poly 0.94 -5.82 1.09 -5.55
+    rect li 0.285 -6.205 0.455 -5.38
+    rect li 1.145 -6.205 1.315 -5.38
+    mcon 0.8 -6.37
+    rect m1 0.685 -6.485 1.03 -6.255
+    via1 0.9 -6.37
+
+    # master to slave: m2 to the slave's left contacts, n1 back on poly, n2 down to the slave's gate
+    rect li 0.285 -7.07 0.455 -6.535
+    rect li -0.085 -7.07 0.455 -6.9
+    rect li -0.085 -8.435 0.085 -6.9
+    rect poly 0.94 -7.45 1.09 -6.92
+    rect poly 0.42 -7.45 1.09 -7.3
+    poly_contact 0.555 -7.49
+    rect li 0.47 -8.645 0.64 -7.49
+    rect li 1.145 -7.9 1.315 -6.535
+    rect poly 1.24 -8.47 1.39 -7.9
+    poly_contact 1.315 -7.9
+
+    # slave latch: m2|sae|n1|saeb|n2|vss over m2|saeb|n1|sae|n2|va, with the transmission
+    # gate wider than the feedback; here saeb crosses on metal1 and sae on poly
+    place $shift_x [expr {$base - 13.16}] 1
+    strip n -0.145 -0.84 $w_slave_gate {c g 0.16}
+    strip n 0.41 -0.84 $w_slave_feedback {c 0.185 g g c}
+    rect poly 0.88 -1.115 1.03 -0.84
+    poly_contact 0.895 -1.115
+    mcon 0.895 -1.115
+    rect m1 0.825 -2.13 0.965 -1.0
+    rect m1 0.1 -2.13 0.965 -1.9
+    mcon 0.215 -2.015
+    via1 0.456 -2.015 x
+    rect poly 0.14 -1.64 0.29 -0.84
+    rect poly 0.14 -1.64 1.03 -1.49
+    rect poly 0.88 -2.34 1.03 -1.49
+    rect poly 0.14 -2.34 0.29 -2.015
+    poly_contact 0.215 -2.015
+    rect poly 1.24 -2.76 1.39 -0.84
+    rect li 0.47 -2.715 0.64 -0.465
+    mcon 0.0 -0.42
+    rect m1 -0.27 -0.565 0.115 -0.275
+    rect m1 -0.27 -2.905 -0.13 -0.275
+    mcon 1.53 -0.63
+    rect m1 0.77 -0.745 1.645 -0.515
+    via1 0.9 -0.63
+
+    rect nwell -0.325 -6.19 2.045 -2.16
+    strip p -0.145 -3.18 $w_slave_gate {c g 0.16}
+    strip p 0.41 -2.76 $w_slave_feedback {c 0.185 g g c}
+    mcon 0.0 -2.76
+    rect m1 -0.27 -2.905 0.115 -2.615
+    mcon 1.53 -2.55
+    via1 1.3 -2.55
+    rect m1 1.17 -2.665 1.645 -2.435
+
+    # sae from its track to the slave and to the inverter that makes saeb
+    rect poly 0.88 -3.5 1.03 -2.76
+    poly_contact 0.895 -3.5
+    mcon 0.895 -3.5 x
+    rect m1 0.1 -3.615 1.85 -3.385
+    via1 1.72 -3.5
+    rect poly 0.14 -3.88 0.29 -3.685
+    poly_contact 0.215 -3.685
+    mcon 0.215 -3.685
+    rect poly 1.24 -4.01 1.39 -2.76
+
+    # saeb inverter saeb|sae|va and output inverter va|n2|q, over the same to vss
+    strip p -0.145 -4.85 $wp_clock {c g c}
+    strip p 0.955 -6.01 $wp_out {c g c}
+    mcon 0.43 -4.43
+    mcon 1.1 -4.43
+    rect m1 0.315 -4.575 1.43 -4.285
+    via1 1.3 -4.43
+    rect nsd 0.365 -5.6 0.685 -5.12
+    cut nsc 0.525 -5.36
+    rect li 0.44 -5.525 0.61 -5.195
+    rect li 0.345 -5.2 0.61 -4.595
+    rect li -0.085 -5.9 0.541 -5.73
+    mcon 0.456 -5.815 x
+    via1 0.456 -5.815 x
+    strip n -0.145 -6.95 $wn_clock {c g c}
+    strip n 0.955 -7.53 $wn_out {c g c}
+    rect poly 0.14 -6.66 0.29 -4.98
+    rect poly 1.24 -6.4 1.39 -6.14
+    rect li -0.085 -6.575 0.085 -4.595
+    rect li 1.445 -6.57 1.615 -5.97
+    mcon 0.43 -6.74
+    mcon 1.1 -6.8
+    rect m1 0.315 -6.945 1.215 -6.595
+    via1 0.9 -6.77
+    mcon 1.53 -7.2
+    rect m1 1.415 -7.345 1.85 -7.055
+    via1 1.72 -7.2
+
+    # p tap along the column's bottom edge
+    rect psd -0.28 -8.1 2.0 -7.8
+    cut psc 0.43 -7.95
+    cut psc 1.1 -7.95
+    rect li 0.345 -8.115 0.515 -6.905
+    rect li 1.015 -8.115 1.185 -6.57
 }
 
 load column
@@ -406,8 +625,10 @@ foreach track [list $track_wbl $track_rbl $track_vss $track_va $track_wblb] {
 }
 
 write_driver 0.0
+sense_latch -24.12
+set column_bottom -45.53
 place $shift_x 0.0 1
-foreach {track top bottom} [list $track_wbl 0.0 -0.91 $track_wblb 0.0 -17.46 $track_va 0.0 -25.0 $track_vss 0.0 -25.0 $track_rbl 0.0 -25.0] {
+foreach {track top bottom} [list $track_wbl 0.0 -0.91 $track_wblb 0.0 -17.46 $track_va 0.0 $column_bottom $track_vss 0.0 $column_bottom $track_rbl 0.0 -28.05 $track_rbl -31.5 -43.225 $track_wbl -22.51 $column_bottom $track_wblb -29.635 -40.94 $track_wblb -44.32 $column_bottom] {
     rect m2 [expr {$track - 0.13}] $bottom [expr {$track + 0.13}] $top
 }
 
@@ -430,3 +651,19 @@ for {set row 0} {$row < 16} {incr row} {
 }
 rect m3 -0.28 -4.665 2.0 -4.335
 label_port we_en m3 -0.28 -4.665 0.1 -4.335 34
+label_port pre_b m3 -0.28 -23.865 0.1 -23.535 35
+rect m3 -0.28 -33.165 2.0 -32.835
+via2 $track_wblb -33.0
+label_port sae m3 -0.28 -33.165 0.1 -32.835 36
+label_port d m2 -0.13 $column_bottom 0.13 [expr {$column_bottom + 0.3}] 33
+label_port q m2 1.59 $column_bottom 1.85 [expr {$column_bottom + 0.3}] 37
+label_port va m2 1.17 $column_bottom 1.43 [expr {$column_bottom + 0.3}] 38
+label_port vss m2 0.77 $column_bottom 1.03 [expr {$column_bottom + 0.3}] 39
+
+# saved from build/, so that the cell is named column in the .mag and the GDS
+select top cell
+cd build
+save column
+gds nodatestamp yes
+gds write column
+quit -noprompt
