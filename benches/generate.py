@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Types out the generated benches: macro_rw.sp and addr_steps.sp."""
+"""Types out the generated benches: macro_rw.sp, addr_steps.sp and column_rw.sp."""
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
-from varbank.patterns import BITS, NOMINAL_CODE, address_step_cycles, macro_rw_cycles, stop_ns  # noqa: E402
+from varbank.column import ROWS as COLUMN_ROWS, column_pins, column_rw_cycles  # noqa: E402
+from varbank.patterns import (BITS, NOMINAL_CODE, address_step_cycles, clock_rise_ns, macro_rw_cycles,  # noqa: E402
+                              stop_ns)
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
 ROWS = 16
@@ -58,6 +60,18 @@ def addr_steps():
     return "\n".join(lines + ending(stop_ns(cycles), saved, "addr_steps.txt")) + "\n"
 
 
+def column_rw():
+    cycles = column_rw_cycles()
+    ports = " ".join(f"{kind}{row}" for kind in ("wwl", "rwl") for row in range(COLUMN_ROWS))
+    lines = ["column rows 0 and 15 written and read back with every other row opposite", GENERATED, "",
+             "vva va 0 {vdd}", "vvm vmax 0 {vmax}", "",
+             "* wordlines from vmax through 300 ohm, control pins through 1 kohm, 100 ps edges"]
+    lines += column_pins(cycles)
+    lines += ["", f"xdut {ports} d we_en pre_b sae q va 0 column", "cq q 0 10f"]
+    return "\n".join(lines + ending(clock_rise_ns(len(cycles)), "v(va) v(q)", "column_rw.txt")) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "macro_rw.sp").write_text(macro_rw())
     (HERE / "addr_steps.sp").write_text(addr_steps())
+    (HERE / "column_rw.sp").write_text(column_rw())

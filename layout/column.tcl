@@ -619,18 +619,34 @@ for {set row 0} {$row < 16} {incr row} {
     bitcell
 }
 set array_top [expr {$array_bottom + 16 * $cell_height}]
+# metal2 tracks: bitlines at minimum width between their vias, to keep rbl light
+set bitline_width 0.14
+proc track {x width bottom top} {
+    rect m2 [expr {$x - $width / 2.0}] $bottom [expr {$x + $width / 2.0}] $top
+}
 place $shift_x 0.0 1
-foreach track [list $track_wbl $track_rbl $track_vss $track_va $track_wblb] {
-    rect m2 [expr {$track - 0.13}] $array_bottom [expr {$track + 0.13}] $array_top
+foreach x [list $track_wbl $track_rbl $track_wblb] {
+    track $x $bitline_width $array_bottom $array_top
+}
+foreach x [list $track_vss $track_va] {
+    track $x 0.26 $array_bottom $array_top
 }
 
 write_driver 0.0
 sense_latch -24.12
 set column_bottom -45.53
 place $shift_x 0.0 1
-foreach {track top bottom} [list $track_wbl 0.0 -0.91 $track_wblb 0.0 -17.46 $track_va 0.0 $column_bottom $track_vss 0.0 $column_bottom $track_rbl 0.0 -28.05 $track_rbl -31.5 -43.225 $track_wbl -22.51 $column_bottom $track_wblb -29.635 -40.94 $track_wblb -44.32 $column_bottom] {
-    rect m2 [expr {$track - 0.13}] $bottom [expr {$track + 0.13}] $top
-}
+track $track_wbl $bitline_width -0.91 0.0
+track $track_wblb $bitline_width -17.46 0.0
+track $track_rbl $bitline_width -28.05 0.0
+track $track_vss 0.26 $column_bottom 0.0
+track $track_va 0.26 $column_bottom 0.0
+
+# d and q pins, sae and saeb down the latch
+track $track_wbl 0.26 $column_bottom -22.51
+track $track_wblb 0.26 $column_bottom -44.32
+track $track_wblb 0.26 -40.94 -29.635
+track $track_rbl 0.26 -43.225 -31.5
 
 # ports
 place $shift_x 0.0 1
