@@ -40,7 +40,7 @@ def macro_rw():
     din = [f"din{bit}" for bit in range(BITS)]
     dout = [f"dout{bit}" for bit in range(BITS)]
     lines = ["var_bank checkerboard, inverse and distinct words written and read back",
-             *includes(("control", "row_decoder", "column", "var_bank")), GENERATED, ""]
+             *includes(("control", "row_decoder", "var_bank")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, din) + trim_pins(NOMINAL_CODE)
     lines += ["", f"xdut clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax 0 var_bank", ""]
     lines += [f"c{name} {name} 0 10f" for name in dout]
@@ -51,7 +51,7 @@ def macro_rw():
 def addr_steps():
     cycles = address_step_cycles()
     lines = ["column_slice address steps 0111 to 1000 and back",
-             *includes(("control", "row_decoder", "column", "column_slice")), GENERATED, ""]
+             *includes(("control", "row_decoder", "column_slice")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, ["din"]) + trim_pins(NOMINAL_CODE)
     lines += ["", "xdut clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax 0 column_slice", "cdout dout 0 10f"]
     others = [row for row in range(ROWS) if row not in (0b0111, 0b1000)]
