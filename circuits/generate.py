@@ -55,8 +55,8 @@ def wordlines(lines, extra_read_ff=0.0, extra_write_ff=0.0):
 
 def periphery(lines):
     lines += [
-        "xctl clk ce we a0 a1 a2 a3 sae_raw clkb aq0 aq1 aq2 aq3 rd wr pre_b we_en sae va vss control",
-        f"xdec aq0 aq1 aq2 aq3 rd wr {bus('rin', ROWS)} {bus('rinb', ROWS)} "
+        "xctl clk ce we a0 a1 a2 a3 sae_raw clkb pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr pre_b we_en sae va vss control",
+        f"xdec pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr {bus('rin', ROWS)} {bus('rinb', ROWS)} "
         f"{bus('win', ROWS)} {bus('winb', ROWS)} va vss row_decoder",
         "xdelay rd trim0 trim1 trim2 sae_raw va vmax vss sense_delay",
     ]

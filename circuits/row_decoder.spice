@@ -1,37 +1,11 @@
-* 4-to-16 row decoder gated by the read and write phases
+* row gates of the 4-to-16 decoder, from the registered predecoded lines, gated by the read and write phases
 
-.subckt row_decoder a0 a1 a2 a3 rd wr
+.subckt row_decoder pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr
 + rin0 rin1 rin2 rin3 rin4 rin5 rin6 rin7 rin8 rin9 rin10 rin11 rin12 rin13 rin14 rin15
 + rinb0 rinb1 rinb2 rinb3 rinb4 rinb5 rinb6 rinb7 rinb8 rinb9 rinb10 rinb11 rinb12 rinb13 rinb14 rinb15
 + win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15
 + winb0 winb1 winb2 winb3 winb4 winb5 winb6 winb7 winb8 winb9 winb10 winb11 winb12 winb13 winb14 winb15
 + va vss
-* address complements
-xia0 a0 a0b va vss inv
-xia1 a1 a1b va vss inv
-xia2 a2 a2b va vss inv
-xia3 a3 a3b va vss inv
-
-* predecoder, low pair
-xpl0 a0b a1b pl0b va vss nand2
-xpl1 a0  a1b pl1b va vss nand2
-xpl2 a0b a1  pl2b va vss nand2
-xpl3 a0  a1  pl3b va vss nand2
-xil0 pl0b pl0 va vss inv_x4
-xil1 pl1b pl1 va vss inv_x4
-xil2 pl2b pl2 va vss inv_x4
-xil3 pl3b pl3 va vss inv_x4
-
-* predecoder, high pair
-xph0 a2b a3b ph0b va vss nand2
-xph1 a2  a3b ph1b va vss nand2
-xph2 a2b a3  ph2b va vss nand2
-xph3 a2  a3  ph3b va vss nand2
-xih0 ph0b ph0 va vss inv_x4
-xih1 ph1b ph1 va vss inv_x4
-xih2 ph2b ph2 va vss inv_x4
-xih3 ph3b ph3 va vss inv_x4
-
 * read rows
 xr0  pl0 ph0 rd rinb0  va vss nand3
 xr1  pl1 ph0 rd rinb1  va vss nand3

@@ -1,19 +1,6 @@
-* sense-enable delay, current-starved and trimmed by code
+* sense-enable delay: replica wordline and replica bitline, trimmed by code
 
 .subckt sense_delay start code0 code1 code2 sae_raw va vmax vss
-* code complements, static, minimum size
-xk0_p   c0b code0 va  va  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk0_n   c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk1_p   c1b code1 va  va  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk1_n   c1b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk2_p   c2b code2 va  va  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk2_n   c2b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Each section slows only the falling edge of its a node. A code bit of 1 turns the bypass off, so
-* the pull-down current is that of the long starving device alone. Only nmos legs are starved, which
-* keeps the three weights in the same ratio at fs and sf and makes the delay follow the nmos read
-* port. The return edge is never starved.
-
 * replica wordline path, so the chain starts when a real read wordline would be halfway up.
 * Its delay follows vmax and the decoder, which the chain on va alone does not.
 * decoder row gate, as in row_decoder
@@ -36,38 +23,39 @@ xr_no   rwl rx vss  vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 xr_load vss rwl vss vss sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=2.97 as=2.97 pd=21.06 ps=21.06
 cr_wire rwl vss 8f
 
-* code0 section, weight 1
-* pull-up sized for the return edge, pull-down stack for the code 0 delay
-xa0_p   a0 rwl va  va  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xa0_n   a0 rwl sn0 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* starving length sets the step, bypass 4 um keeps code 0 fast
-xa0_s   sn0 va  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa0_b   sn0 c0b vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-* gate capacitor, about 3.6 fF
-xa0_c   vss a0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* restoring inverter, sharp edge for the next section
-xi0_p   b0 a0 va  va  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xi0_n   b0 a0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Replica bitline, so that sae follows the time a real RBL takes to reach the sense trip over va,
+* vmax, process and temperature. Two read ports discharge a copy of the RBL's load (16 drains, the
+* precharge device, the sense inverter and the wire) into a copy of the sense inverter. The code adds
+* gate capacitors in steps, so each step is a fixed fraction of the bitline's own delay.
+xb_pre  rb rwl va  va  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xb_a0   rb rwl bm0 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xb_g0   bm0 va vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xb_a1   rb rwl bm1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xb_g1   bm1 va vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* the 14 idle ports in one device, drains and leakage
+xb_idle rb vss vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=0.15 ad=2.5984 as=2.5984 pd=18.5 ps=18.5
+* base capacitor, places code 0 about 0.2 ns after the nominal trip
+xb_c    vss rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* code1 section, weight 2
-xa1_p   a1 b0 va  va  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xa1_n   a1 b0 sn1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xa1_s   sn1 va  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1_b   sn1 c1b vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-* gate capacitor, about 7 fF
-xa1_c   vss a1  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi1_p   b1 a1 va  va  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xi1_n   b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* code complements, static
+xk0_p   c0b code0 va  va  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0_n   c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1_p   c1b code1 va  va  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1_n   c1b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2_p   c2b code2 va  va  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2_n   c2b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* code2 section, weight 4
-xa2_p   a2 b1 va  va  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xa2_n   a2 b1 sn2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xa2_s   sn2 va  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2_b   sn2 c2b vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-* gate capacitor, about 17 fF
-xa2_c   vss a2  vss vss sky130_fd_pr__nfet_01v8 w=2    l=1   ad=0.58   as=0.58   pd=4.58 ps=4.58
+* Code capacitors, weights 1, 2 and 4, each behind a pmos switch scaled with it. The pmos passes
+* the whole swing from va down to the trip, where an nmos switch would cut off. 9 um2 of gate per
+* unit gives steps of 0.12 to 0.19 ns over the corners.
+xs0_s   rb c0b cu0 va  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs0_c   vss cu0 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xs1_s   rb c1b cu1 va sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1_c   vss cu1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xs2_s   rb c2b cu2 va sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs2_c   vss cu2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* output driver, inverts a2 and drives the sae gate and its wire
-xo_p    sae_raw a2 va  va  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo_n    sae_raw a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of the sense inverter, its pmos drives the sae gate
+xb_sp   sae_raw rb va  va  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xb_sn   sae_raw rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sense_delay
