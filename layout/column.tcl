@@ -394,10 +394,10 @@ proc sense_latch {base} {
     set wn_master_inv 0.84
     set wp_slave_inv 1.5
     set wn_slave_inv 0.84
-    set w_slave_gate 0.84
+    set w_slave_gate 1.26
     set w_slave_feedback 0.42
-    set wp_clock 0.84
-    set wn_clock 0.42
+    set wp_clock 1.68
+    set wn_clock 0.84
     set wp_out 2.0
     set wn_out 1.0
 
@@ -514,8 +514,8 @@ proc sense_latch {base} {
     rect li -0.085 -8.435 0.085 -6.9
     rect poly 0.94 -7.45 1.09 -6.92
     rect poly 0.42 -7.45 1.09 -7.3
-    poly_contact 0.555 -7.49
-    rect li 0.47 -8.645 0.64 -7.49
+    poly_contact 0.635 -7.48
+    rect li 0.47 -8.645 0.72 -7.48
     rect li 1.145 -7.9 1.315 -6.535
     rect poly 1.24 -8.47 1.39 -7.9
     poly_contact 1.315 -7.9
@@ -546,8 +546,8 @@ proc sense_latch {base} {
     rect m1 0.77 -0.745 1.645 -0.515
     via1 0.9 -0.63
 
-    rect nwell -0.325 -6.19 2.045 -2.16
-    strip p -0.145 -3.18 $w_slave_gate {c g 0.16}
+    rect nwell -0.325 -7.0 2.045 -2.16
+    strip p -0.145 [expr {-2.34 - $w_slave_gate}] $w_slave_gate {c g 0.16}
     strip p 0.41 -2.76 $w_slave_feedback {c 0.185 g g c}
     mcon 0.0 -2.76
     rect m1 -0.27 -2.905 0.115 -2.615
@@ -556,50 +556,50 @@ proc sense_latch {base} {
     rect m1 1.17 -2.665 1.645 -2.435
 
     # sae from its track to the slave and to the inverter that makes saeb
-    rect poly 0.88 -3.5 1.03 -2.76
-    poly_contact 0.895 -3.5
-    mcon 0.895 -3.5 x
-    rect m1 0.1 -3.615 1.85 -3.385
-    via1 1.72 -3.5
-    rect poly 0.14 -3.88 0.29 -3.685
-    poly_contact 0.215 -3.685
-    mcon 0.215 -3.685
-    rect poly 1.24 -4.01 1.39 -2.76
+    rect poly 0.88 -3.92 1.03 -2.76
+    poly_contact 0.895 -3.92
+    mcon 0.895 -3.92 x
+    rect m1 0.1 -4.035 1.85 -3.805
+    via1 1.72 -3.92
+    rect poly 0.14 -4.43 0.29 -4.105
+    poly_contact 0.215 -4.105
+    mcon 0.215 -4.105
+    rect poly 1.24 -4.43 1.39 -2.76
 
     # saeb inverter saeb|sae|va and output inverter va|n2|q, over the same to vss
-    strip p -0.145 -4.85 $wp_clock {c g c}
-    strip p 0.955 -6.01 $wp_out {c g c}
-    mcon 0.43 -4.43
-    mcon 1.1 -4.43
-    rect m1 0.315 -4.575 1.43 -4.285
-    via1 1.3 -4.43
-    rect nsd 0.365 -5.6 0.685 -5.12
-    cut nsc 0.525 -5.36
-    rect li 0.44 -5.525 0.61 -5.195
-    rect li 0.345 -5.2 0.61 -4.595
-    rect li -0.085 -5.9 0.541 -5.73
-    mcon 0.456 -5.815 x
-    via1 0.456 -5.815 x
-    strip n -0.145 -6.95 $wn_clock {c g c}
-    strip n 0.955 -7.53 $wn_out {c g c}
-    rect poly 0.14 -6.66 0.29 -4.98
-    rect poly 1.24 -6.4 1.39 -6.14
-    rect li -0.085 -6.575 0.085 -4.595
-    rect li 1.445 -6.57 1.615 -5.97
-    mcon 0.43 -6.74
-    mcon 1.1 -6.8
-    rect m1 0.315 -6.945 1.215 -6.595
-    via1 0.9 -6.77
-    mcon 1.53 -7.2
-    rect m1 1.415 -7.345 1.85 -7.055
-    via1 1.72 -7.2
+    strip p -0.145 [expr {-4.43 - $wp_clock}] $wp_clock {c g c}
+    strip p 0.955 [expr {-4.43 - $wp_out}] $wp_out {c g c}
+    mcon 0.43 -4.85
+    mcon 1.1 -4.85
+    rect m1 0.315 -4.995 1.43 -4.705
+    via1 1.3 -4.85
+    rect nsd 0.365 -6.82 0.685 -6.38
+    cut nsc 0.525 -6.6
+    rect li 0.44 -6.765 0.61 -6.435
+    rect li 0.345 -6.765 0.61 -6.07
+    rect li -0.085 -7.595 0.085 -6.07
+    mcon 0.0 -6.62
+    rect m1 -0.115 -6.735 0.616 -6.505
+    via1 0.456 -6.62 x
+    strip n -0.145 [expr {-7.34 - $wn_clock}] $wn_clock {c g c}
+    strip n 0.955 [expr {-7.34 - $wn_out}] $wn_out {c g c}
+    rect poly 0.14 -7.47 0.29 -6.24
+    rect poly 1.24 -7.21 1.39 -6.56
+    rect li 1.445 -7.38 1.615 -6.39
+    mcon 0.43 -7.76
+    mcon 1.1 -7.76
+    rect m1 0.315 -7.905 1.215 -7.615
+    via1 0.9 -7.76
+    mcon 1.53 -8.02
+    rect m1 1.415 -8.165 1.85 -7.875
+    via1 1.72 -8.02
 
     # p tap along the column's bottom edge
-    rect psd -0.28 -8.1 2.0 -7.8
-    cut psc 0.43 -7.95
-    cut psc 1.1 -7.95
-    rect li 0.345 -8.115 0.515 -6.905
-    rect li 1.015 -8.115 1.185 -6.57
+    rect psd -0.28 -8.91 2.0 -8.61
+    cut psc 0.43 -8.76
+    cut psc 1.1 -8.76
+    rect li 0.345 -8.925 0.515 -7.595
+    rect li 1.015 -8.925 1.185 -7.38
 }
 
 load column
@@ -634,7 +634,7 @@ foreach x [list $track_vss $track_va] {
 
 write_driver 0.0
 sense_latch -24.12
-set column_bottom -45.53
+set column_bottom -46.35
 place $shift_x 0.0 1
 track $track_wbl $bitline_width -0.91 0.0
 track $track_wblb $bitline_width -17.46 0.0
@@ -644,9 +644,9 @@ track $track_va 0.26 $column_bottom 0.0
 
 # d and q pins, sae and saeb down the latch
 track $track_wbl 0.26 $column_bottom -22.51
-track $track_wblb 0.26 $column_bottom -44.32
-track $track_wblb 0.26 -40.94 -29.635
-track $track_rbl 0.26 -43.225 -31.5
+track $track_wblb 0.26 $column_bottom -45.14
+track $track_wblb 0.26 -41.36 -29.635
+track $track_rbl 0.26 -44.03 -31.5
 
 # ports
 place $shift_x 0.0 1
