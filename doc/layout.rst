@@ -1,0 +1,187 @@
+Column layout
+=============
+
+The column (16 bitcells, the write driver with its rbl precharge, and the sense
+latch) is painted by the Magic Tcl script ``layout/column.tcl``. The script draws
+every shape itself, with no generator cells and no router, so that two runs give
+the same geometry. ``make layout`` runs it in Magic with the kit's rc file and
+writes ``build/column.mag`` and ``build/column.gds``, both with the top cell
+``column``. Nothing in ``build/`` is committed, and CI builds the layout before
+sign-off.
+
+Floorplan
+---------
+
+The column is 2.28 um wide, which is the pitch at which columns abut. Its array
+sits above y = 0 and its periphery below, with the write driver directly under
+the array and the sense latch at the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - y (um)
+     - Contents
+   * - array
+     - 0 to 75.68
+     - 16 bitcells, cell 0 at the bottom; cells mirrored in pairs about their va tap
+   * - write driver
+     - -24.1 to 0
+     - wbl tristate, en inverter, wblb tristate, db and dd inverters, stacked in that order
+   * - sense latch
+     - -46.35 to -24.1
+     - rbl precharge, sense inverter, master latch, master and slave inverters, slave
+       latch, saeb and output inverters, p tap
+
+The wbl tristate is drawn at the left of the column and the wblb tristate at the
+right, so that we_en, en_b and db pass down the free side of each. The rbl
+precharge sits in the nwell of the db and dd inverters, under the rbl track.
+
+Bitcell
+-------
+
+A bitcell is 2.28 um by 4.73 um (10.8 um2); a mirrored pair is 9.46 um tall and
+shares its va tap and rail in the middle and its vss taps and rails at both
+ends. Diffusion runs along the wordline and every gate is vertical poly:
+
+* the 6T strip holds wbl, wwl, q, qb gate, vss, q gate, qb, wwl, wblb in a row;
+* the two pull-ups share one strip in the nwell above it;
+* the read port is a strip below it, whose storage gate is the qb gate of the
+  6T strip carried straight down.
+
+Each storage node joins its two drains on metal1 and reaches the opposite gate on
+local interconnect. The read port's rbl contact is jogged on metal1 to the rbl
+track.
+
+Device sizes are those of the schematic. Junction areas and perimeters come from
+the drawing: within 2% of the schematic's on an unshared contact and smaller
+where two devices share one. The exception is the slave latch's n1, 22% larger
+on each side, because its contact stands 0.4 um from the feedback gate to make
+room for the step between the 1.26 um gate and the 0.42 um feedback.
+
+Layers
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - li
+     - device contacts, cross-coupling, short local wiring
+   * - metal1
+     - wwl and rwl across the column, va and vss rails, local jogs and the
+       periphery's inner nets
+   * - metal2
+     - wbl, rbl and wblb (0.14 um between vias) and the va and vss straps
+       (0.26 um), all vertical; the d and q pins, sae and saeb in the latch
+   * - metal3
+     - the we_en, pre_b and sae port lines across the column
+
+The metal2 tracks lie at x = 0.28, 0.736, 1.18, 1.58 and 2.0 um from the
+column's left edge: wbl, rbl, vss, va and wblb. Where a bitline has ended its
+track is reused: the wbl track carries the d pin up to the db inverter, the rbl
+track carries saeb in the latch, and the wblb track lands pre_b and carries sae
+and then the q pin.
+
+Ports
+-----
+
+Every port of the ``column`` subcircuit is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - wwl0 to wwl15, rwl0 to rwl15
+     - metal1
+     - left edge of each wordline
+   * - we_en, pre_b, sae
+     - metal3
+     - lines across the column at y = -4.5, -23.7 and -33.0 um
+   * - d, q
+     - metal2
+     - bottom edge, x = 0.28 and 2.0 um
+   * - va, vss
+     - metal2
+     - bottom edge of the straps, x = 1.58 and 1.18 um
+
+Sense inverter
+--------------
+
+The two devices that set the trip (xsp, 2 by 0.15 um, and xsn, 0.42 by 1 um)
+are drawn alone in their rows, one above the other, with the same orientation:
+s on the left, the supply on the right and the gate centred at the same x. Their
+common gate is contacted once, midway between them, and the rbl track reaches
+that contact with a 0.85 um metal1 strap.
+
+Extracted loads
+---------------
+
+Extraction is capacitance only (Magic, through signoff). The wire capacitance
+of the main nets, including coupling, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire (fF)
+   * - rbl
+     - 25.4
+   * - wbl
+     - 14.8
+   * - wblb
+     - 17.3
+   * - one wwl within the column
+     - 0.82
+   * - one rwl within the column
+     - 0.74
+   * - we_en, sae
+     - 4.8
+   * - all nets
+     - 146.6
+
+rbl runs 75.7 um over the array and 28 um down to the sense inverter. Its
+largest parts are to vss (12.2 fF) and to wbl, its neighbour track (6.8 fF).
+The column's share of a wordline is in the extracted column, so an estimate of
+wordline wire outside it must leave out 16 times these figures.
+
+Sign-off
+--------
+
+The figures below are from ``signoff run -j 2 signoff/column.toml`` on commit
+31f2d0f, 2026-12-24, which passed every check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - 0 errors in the kit's KLayout deck and in Magic's full rules
+   * - lvs
+     - match, 165 devices and 107 nets
+   * - area
+     - 309.37 um2 (2.53 by 122.28 um, implants and wells included)
+   * - column_function
+     - 0 bad bits of 4 compared, at every corner at -40 and 125 C
+
+The testbench ``column_rw`` writes 0 and 1 into rows 0 and 15 while every other
+row holds the opposite value and reads each back through the sense latch, with
+sae 2 ns after the read wordline. The deck of that run at ss_cold and -40 C,
+rerun with the time step held to 20 ps, gives these read timings from the read
+wordline's source edge: rbl reaches half of Va at 0.37 ns and s at 0.71 ns, and
+rbl is fully discharged when sae rises. Reading a 1 with the 15 other cells at
+0, rbl droops by 8 mV.
+
+The planted fault ``tests/faults/rbl_strap_left_off.patch`` leaves off the
+metal1 strap between the rbl track and the sense inverter's gate; lvs catches it.
+
+.. figure:: column_layout.png
+   :width: 40%
+
+   From left to right: the whole column, its periphery at 2.5 times the scale,
+   and the mirrored pair of cells 0 and 1 at 12 times the scale. Drawn by
+   ``doc/column_layout.py`` from ``build/column.gds``.
