@@ -77,6 +77,11 @@ The tests (netlists typed out again, then the Python tests):
 
     make test
 
+The drawn column is built into `build/` by Magic, which every configuration
+needs before `signoff run` (`signoff/column.toml` signs off the column alone):
+
+    make layout
+
 `bash .ci/run` builds everything from source, runs the tests and then
 `signoff run` on each configuration in `signoff/`.
 
@@ -87,6 +92,7 @@ The tests (netlists typed out again, then the Python tests):
 | signoff | sign-off of every bench and row |
 | ngspice 45 with the ivlng code model | every circuit bench, and d_cosim of the self-test |
 | Icarus Verilog | the self-test's testbench and its co-simulation |
+| Magic | the column layout, built from its Tcl script |
 | Python 3 with numpy and pytest | measurements, trim procedure, generators, tests |
 
 ## Layout of the repository
@@ -94,9 +100,10 @@ The tests (netlists typed out again, then the Python tests):
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out column, column_slice and var_bank |
-| benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw and addr_steps |
+| benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw, addr_steps and column_rw |
+| layout/ | the column's Magic Tcl script |
 | python/varbank/ | measurements, access sequences and the trim procedure |
 | rtl/ | the March C- self-test |
 | tests/ | pytest tests and the self-test's Icarus testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, column layout and design notes |
