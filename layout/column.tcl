@@ -1,4 +1,4 @@
-# drawing helpers, in um; every shape goes through the placement of the block being drawn
+# drawing helpers in um, each shape placed by the block being drawn
 
 set origin_x 0.0
 set origin_y 0.0
@@ -79,8 +79,9 @@ proc poly_contact {x y} {
 }
 
 # a diffusion strip along x with gates across it
-# items: c (contact), g (gate of 0.15), or g<L> (gate of length L); x is the left end of the strip.
-# Returns the centre x of every item. Contacts taller than 0.17 are drawn on wide devices.
+# items: c (contact), g (gate of 0.15), g<L> (gate of length L) or a number (extra diffusion
+# before the next item). x is the left end of the strip, and the centre x of every item is
+# returned. Devices 1 um wide or more get contacts along their whole width.
 proc strip {kind x y width items} {
     set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
@@ -148,8 +149,8 @@ proc label_port {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
-# bitcell, drawn about the bottom edge of its 6T strip; mirrored cells share the
-# va tap at the top and the vss tap at the bottom
+# bitcell, drawn from the bottom edge of its 6T strip. Mirrored cells share the va tap at
+# the top and the vss tap at the bottom.
 set cell_top 2.59
 set cell_bottom -2.14
 set cell_height [expr {$cell_top - $cell_bottom}]
@@ -162,7 +163,7 @@ set track_va 1.3
 set track_wblb 1.72
 
 proc bitcell {} {
-    global track_wbl track_rbl track_vss track_va track_wblb cell_top cell_bottom
+    global track_rbl track_vss track_va cell_top cell_bottom
 
     set wn 0.64
     set wp 0.42
@@ -202,8 +203,8 @@ proc bitcell {} {
         rect m1 [expr {$x - 0.115}] 0.175 [expr {$x + 0.115}] [expr {$pullup_middle + 0.145}]
     }
 
-    # supplies: pull-up sources to the n tap, both pull-down sources to the p tap; the taps,
-    # their contacts and the rails are centred on the cell edges and drawn whole by both cells
+    # supplies: pull-up sources to the n tap, both pull-down sources to the p tap. Taps, their
+    # contacts and the rails are centred on the cell edges and drawn whole by both cells.
     rect li 0.775 [expr {$pullup_middle - 0.165}] 0.945 [expr {$cell_top + 0.165}]
     rect li 0.775 [expr {$cell_bottom - 0.165}] 0.945 0.485
     rect nsd -0.1 [expr {$cell_top - 0.125}] 1.82 [expr {$cell_top + 0.125}]
@@ -243,7 +244,7 @@ proc poly_contact_x {x y} {
 
 # write driver below the array, in four slices each drawn from its own top. The wbl tristate
 # sits on the left and the wblb tristate on the right, so that we_en, en_b and db run down a
-# channel beside each one; wbl and wblb end on their tristates.
+# channel beside each one. wbl and wblb end on their tristates.
 proc write_driver {base} {
     global shift_x
 
@@ -285,7 +286,7 @@ proc write_driver {base} {
     rect m1 0.0 -4.66 0.47 -4.34
     rect m1 0.23 -18.81 0.37 -4.34
 
-    # en_b and db gates below the wbl tristate; db runs down the channel at x -0.05
+    # en_b and db gates below the wbl tristate, db down the channel at x -0.05
     rect poly 0.14 -7.0 0.29 -6.81
     poly_contact 0.155 -7.0
     rect poly 0.5 -7.54 0.65 -6.81
@@ -390,10 +391,9 @@ proc sense_latch {base} {
     set wn_sense 0.42
     set ln_sense 1.0
     set w_master 0.42
-    set wp_master_inv 1.5
-    set wn_master_inv 0.84
-    set wp_slave_inv 1.5
-    set wn_slave_inv 0.84
+    # the master and slave inverters share one strip, so they take one size
+    set wp_latch_inv 1.5
+    set wn_latch_inv 0.84
     set w_slave_gate 1.26
     set w_slave_feedback 0.42
     set wp_clock 1.68
@@ -401,7 +401,7 @@ proc sense_latch {base} {
     set wp_out 2.0
     set wn_out 1.0
 
-    # precharge va|pre_b|rbl under the rbl track, in the nwell of the db and dd inverters
+    # precharge rbl|pre_b|va under the rbl track, in the nwell of the db and dd inverters
     place $shift_x $base 1
     rect nwell -0.325 -3.66 2.045 -0.3
     strip p 0.311 -1.0 $wp_pre {c g c}
@@ -439,8 +439,8 @@ proc sense_latch {base} {
     rect m1 0.77 -4.405 1.755 -4.175
     via1 0.9 -4.29
 
-    # master latch: s|saeb|m1|sae|m2|vss over s|sae|m1|saeb|m2|va. sae crosses on metal1,
-    # saeb on poly; s joins its two contacts along the left edge.
+    # master latch: s|saeb|m1|sae|m2|vss over s|sae|m1|saeb|m2|va. sae crosses on metal1 and
+    # saeb on poly, and s joins its two contacts along the left edge.
     place $shift_x [expr {$base - 4.98}] 1
     strip n -0.145 -0.42 $w_master {c g 0.125 c 0.185 g g c}
     rect li -0.085 0.525 0.445 0.695
@@ -490,7 +490,7 @@ proc sense_latch {base} {
     poly_contact 0.585 -3.6
 
     # master and slave inverters: m2|m1|va|n1|n2 over m2|m1|vss|n1|n2
-    strip p 0.225 -5.42 $wp_master_inv {c g c g c}
+    strip p 0.225 -5.42 $wp_latch_inv {c g c g c}
     mcon 0.37 -4.2
     mcon 0.8 -5.05
     rect m1 0.685 -5.195 1.87 -4.905
@@ -499,7 +499,7 @@ proc sense_latch {base} {
     cut nsc 1.755 -4.9
     rect li 1.67 -5.065 1.84 -4.735
     mcon 1.755 -4.9
-    strip n 0.225 -6.79 $wn_master_inv {c g c g c}
+    strip n 0.225 -6.79 $wn_latch_inv {c g c g c}
     rect poly 0.51 -5.82 0.66 -5.55
     rect poly 0.94 -5.82 1.09 -5.55
     rect li 0.285 -6.205 0.455 -5.38
@@ -521,7 +521,7 @@ proc sense_latch {base} {
     poly_contact 1.315 -7.9
 
     # slave latch: m2|sae|n1|saeb|n2|vss over m2|saeb|n1|sae|n2|va, with the transmission
-    # gate wider than the feedback; here saeb crosses on metal1 and sae on poly
+    # gate wider than the feedback. Here saeb crosses on metal1 and sae on poly.
     place $shift_x [expr {$base - 13.16}] 1
     strip n -0.145 -0.84 $w_slave_gate {c g 0.16}
     strip n 0.41 -0.84 $w_slave_feedback {c 0.185 g g c}
