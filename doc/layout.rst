@@ -162,7 +162,7 @@ The figures below are from ``signoff run -j 2 signoff/column.toml`` on commit
    * - drc
      - 0 errors in the kit's KLayout deck and in Magic's full rules
    * - lvs
-     - match, 165 devices and 107 nets
+     - match, 165 transistors and 107 nets
    * - area
      - 309.37 um2 (2.53 by 122.28 um, implants and wells included)
    * - column_function
