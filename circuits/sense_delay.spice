@@ -34,8 +34,9 @@ xb_a1   rb rwl bm1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856
 xb_g1   bm1 va vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * the 14 idle ports in one device, drains and leakage
 xb_idle rb vss vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=0.15 ad=2.5984 as=2.5984 pd=18.5 ps=18.5
-* base capacitor, places code 0 about 0.2 ns after the nominal trip
-xb_c    vss rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* base capacitor, about 34 fF for the wire of the extracted rbl (25 fF) and the rest of its load;
+* it places code 0 about 0.2 ns after the nominal trip
+xb_c    vss rb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * code complements, static
 xk0_p   c0b code0 va  va  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
