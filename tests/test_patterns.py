@@ -123,7 +123,57 @@ def test_dout_moving_in_a_write_is_counted():
     later_write = next(index for index, cycle in enumerate(cycles) if index > first_read and cycle.we)
     words[later_write] = words[later_write - 1] ^ 0x000F
     words[later_write + 1] = words[later_write - 1]
-    assert scored(cycles, words)[1] == 4
+    # out in one write and back in the next: two crossings on each of four bits
+    assert scored(cycles, words)[1] == 8
+
+
+def with_pulse(cycles, words, bit, start, stop, va=1.3):
+    """Traces on a 0.05 ns grid, with one bit inverted from start to stop."""
+    time, traces = traces_of(cycles, words, va=va)
+    grid = np.linspace(0.0, time[-1], int(time[-1] / 0.05) + 1)
+    traces = [np.interp(grid, time, trace) for trace in traces]
+    pulse = (grid >= start) & (grid <= stop)
+    traces[bit][pulse] = va - traces[bit][pulse]
+    return grid, traces
+
+
+def first_write_after_a_read(cycles):
+    first_read = next(index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we)
+    return next(index for index, cycle in enumerate(cycles) if index > first_read and cycle.we)
+
+
+def test_glitch_recovering_within_a_write_is_counted():
+    cycles = macro_rw_cycles()
+    write = first_write_after_a_read(cycles)
+    start = clock_rise_ns(write) + 2.0
+    time, traces = with_pulse(cycles, run_memory(cycles), 3, start, start + 0.3)
+    # both samples around the write see the held word
+    assert score(cycles, time, traces, threshold=0.65) == (0, 2)
+
+
+def test_glitch_in_standby_is_counted():
+    cycles = macro_rw_cycles()
+    start = stop_ns(cycles) - 40.0
+    time, traces = with_pulse(cycles, run_memory(cycles), 15, start, start + 0.5)
+    assert score(cycles, time, traces, threshold=0.65) == (0, 2)
+
+
+def test_glitch_before_the_first_read_is_ignored():
+    cycles = macro_rw_cycles()
+    start = clock_rise_ns(4) + 2.0
+    time, traces = with_pulse(cycles, run_memory(cycles), 0, start, start + 0.3)
+    assert score(cycles, time, traces, threshold=0.65) == (0, 0)
+
+
+def test_glitch_at_a_read_edge_counts_only_before_it():
+    cycles = macro_rw_cycles()
+    words = run_memory(cycles)
+    reads = [index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we]
+    edge = clock_rise_ns(reads[5])
+    time, traces = with_pulse(cycles, words, 7, edge - 0.6, edge - 0.3)
+    assert score(cycles, time, traces, threshold=0.65) == (0, 2)
+    time, traces = with_pulse(cycles, words, 7, edge + 0.3, edge + 0.6)
+    assert score(cycles, time, traces, threshold=0.65) == (0, 0)
 
 
 def test_address_steps_use_opposite_data_in_rows_7_and_8():

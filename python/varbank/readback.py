@@ -1,7 +1,7 @@
 """Read-back scoring of the whole-macro bench."""
 import numpy as np
 
-from .patterns import BITS, sample_ns
+from .patterns import BITS, clock_rise_ns, sample_ns
 
 
 def word_at(time_ns, traces, threshold, at_ns):
@@ -14,18 +14,50 @@ def word_at(time_ns, traces, threshold, at_ns):
     return word
 
 
+def crossing_times(time_ns, trace, threshold):
+    """Times where a trace crosses threshold either way, linearly interpolated."""
+    trace = np.asarray(trace, dtype=float)
+    above = trace >= threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    before, after = trace[index] - threshold, trace[index + 1] - threshold
+    share = before / (before - after)
+    return time_ns[index] + share * (time_ns[index + 1] - time_ns[index])
+
+
+def stray_crossings(cycles, time_ns, traces, threshold):
+    """Crossings of threshold on dout that belong to no read.
+
+    A read may move dout from its own clock edge to its sample point. Every other
+    crossing from the first read's sample point on counts, so a glitch that recovers
+    between two samples counts twice.
+    """
+    reads = [index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we]
+    windows = np.array([(clock_rise_ns(index), sample_ns(index)) for index in reads])
+    count = 0
+    for trace in traces:
+        for moment in crossing_times(time_ns, trace, threshold):
+            if moment <= windows[0, 1]:
+                continue
+            if np.any((windows[:, 0] <= moment) & (moment <= windows[:, 1])):
+                continue
+            count += 1
+    return count
+
+
 def score(cycles, time_ns, traces, threshold, bits=BITS):
-    """Returns (bad_bits, write_changes).
+    """Returns (bad_bits, stray_changes).
 
     bad_bits counts every compared bit not read back right, so a run that
-    compares nothing scores every bit bad. write_changes counts dout bits that
-    moved across a write cycle after the first read.
+    compares nothing scores every bit bad. stray_changes counts the crossings
+    of threshold on dout outside the reads' own output changes.
     """
     if len(traces) != bits:
         raise ValueError(f"expected {bits} dout traces, got {len(traces)}")
     time_ns = np.asarray(time_ns, dtype=float)
     if time_ns.size < 2 or np.any(np.diff(time_ns) < 0):
         raise ValueError("time must hold at least two increasing points")
+    if any(np.shape(trace) != time_ns.shape for trace in traces):
+        raise ValueError("every dout trace must have one point per time point")
     reads = [index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we]
     if not reads:
         raise ValueError("the sequence holds no read")
@@ -35,13 +67,7 @@ def score(cycles, time_ns, traces, threshold, bits=BITS):
 
     compared = len(reads) * bits
     right = 0
-    write_changes = 0
-    held = None
-    for index, cycle in enumerate(cycles):
+    for index in reads:
         word = word_at(time_ns, traces, threshold, sample_ns(index))
-        if cycle.ce and not cycle.we:
-            right += bits - bin(word ^ cycle.data).count("1")
-            held = word
-        elif cycle.ce and cycle.we and held is not None:
-            write_changes += bin(word ^ held).count("1")
-    return compared - right, write_changes
+        right += bits - bin(word ^ cycles[index].data).count("1")
+    return compared - right, stray_crossings(cycles, time_ns, traces, threshold)
