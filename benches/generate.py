@@ -52,8 +52,7 @@ def addr_steps():
              *includes(("control", "row_decoder", "column", "column_slice")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, ["din"]) + trim_pins(NOMINAL_CODE)
     lines += ["", "xdut clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax 0 column_slice", "cdout dout 0 10f"]
-    others = [row for row in range(ROWS) if row not in (0b0111, 0b1000)]
-    wordlines = " ".join(f"v(xdut.{kind}{row})" for row in others for kind in ("rwl", "wwl"))
+    wordlines = " ".join(f"v(xdut.{kind}{row})" for row in range(ROWS) for kind in ("rwl", "wwl"))
     saved = f"v(va) v(dout) {wordlines}"
     return "\n".join(lines + ending(stop_ns(cycles), saved, "addr_steps.txt")) + "\n"
 

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from varbank.patterns import (BITS, DISTINCT_WORDS, PERIOD_NS, WORDS, address_step_cycles,  # noqa: E402
                               checkerboard, clock_rise_ns, input_change_ns, macro_rw_cycles,
-                              sample_ns, stop_ns)
-from varbank.readback import score  # noqa: E402
+                              phase_windows, sample_ns, stop_ns)
+from varbank.readback import score, stray_wordline_peak  # noqa: E402
 
 
 def columns(words):
@@ -180,6 +180,111 @@ def test_address_steps_use_opposite_data_in_rows_7_and_8():
     writes = [cycle for cycle in address_step_cycles() if cycle.ce and cycle.we]
     assert {cycle.address for cycle in writes} == {0b0111, 0b1000}
     assert writes[0].data != writes[1].data
+
+
+def test_address_steps_walk_every_step_both_ways():
+    cycles = [cycle for cycle in address_step_cycles() if cycle.ce]
+    steps = {(first.we, second.we, first.address, second.address) for first, second in zip(cycles, cycles[1:])
+             if first.address != second.address}
+    expected = {(we_first, we_second, rows[0], rows[1]) for we_first in (0, 1) for we_second in (0, 1)
+                for rows in ((0b0111, 0b1000), (0b1000, 0b0111))}
+    assert steps == expected
+
+
+def test_address_steps_write_each_row_before_reading_it():
+    written = set()
+    for cycle in address_step_cycles():
+        if cycle.ce and cycle.we:
+            written.add(cycle.address)
+        elif cycle.ce:
+            assert cycle.address in written
+
+
+# wordlines outside their phases
+
+def step_wordlines(cycles, time, rise_ns=2.0, high=1.71, allowance=1.5):
+    """Wordline traces that rise rise_ns after the edge and fall allowance / 2 after the falling edge."""
+    traces = {}
+    for row in range(WORDS):
+        for we in (0, 1):
+            trace = np.zeros_like(time)
+            for start, stop in phase_windows(cycles, we, row, allowance):
+                trace[(time >= start + rise_ns) & (time <= stop - allowance / 2)] = high
+            traces[(we, row)] = trace
+    return traces
+
+
+def step_grid(cycles):
+    return np.linspace(0.0, stop_ns(cycles), int(stop_ns(cycles) / 0.05) + 1)
+
+
+def test_phase_windows_follow_the_sequence():
+    cycles = address_step_cycles()
+    reads_of_8 = [index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we and cycle.address == 8]
+    windows = phase_windows(cycles, 0, 8, 2.0)
+    assert windows == [(clock_rise_ns(index), clock_rise_ns(index) + PERIOD_NS / 2 + 2.0) for index in reads_of_8]
+    assert phase_windows(cycles, 1, 3, 2.0) == []
+
+
+def test_clean_steps_leave_no_stray_level():
+    cycles = address_step_cycles()
+    time = step_grid(cycles)
+    level, _, _ = stray_wordline_peak(cycles, time, step_wordlines(cycles, time), 1.5)
+    assert level == 0.0
+
+
+@pytest.mark.parametrize("we, row, index", [(1, 0b1000, 16), (0, 0b0111, 17), (1, 0b0111, 13), (0, 0b1000, 16),
+                                           (0, 3, 9)])
+def test_old_row_rising_again_is_caught(we, row, index):
+    # a wordline fires for 200 ps after the edge of a cycle that does not address it,
+    # as the previous row would in the race of the phase delay
+    cycles = address_step_cycles()
+    assert not (cycles[index].we == we and cycles[index].address == row)
+    time = step_grid(cycles)
+    traces = step_wordlines(cycles, time)
+    edge = clock_rise_ns(index)
+    traces[(we, row)][(time >= edge + 1.0) & (time <= edge + 1.2)] = 0.4
+    level, which, moment = stray_wordline_peak(cycles, time, traces, 1.5)
+    assert level == pytest.approx(0.4)
+    assert which == (we, row)
+    assert edge + 1.0 <= moment <= edge + 1.2
+
+
+def test_other_wordline_of_the_addressed_row_is_caught():
+    # the write wordline of a row rising during a read of that same row
+    cycles = address_step_cycles()
+    time = step_grid(cycles)
+    traces = step_wordlines(cycles, time)
+    start, _ = phase_windows(cycles, 0, 0b0111, 1.5)[0]
+    traces[(1, 0b0111)][(time >= start + 3.0) & (time <= start + 3.5)] = 0.9
+    level, which, _ = stray_wordline_peak(cycles, time, traces, 1.5)
+    assert (level, which) == (pytest.approx(0.9), (1, 0b0111))
+
+
+def test_late_fall_is_caught_past_the_allowance():
+    cycles = address_step_cycles()
+    time = step_grid(cycles)
+    _, stop = phase_windows(cycles, 1, 0b1000, 1.5)[0]
+    traces = step_wordlines(cycles, time)
+    traces[(1, 0b1000)][(time > stop - 1.0) & (time <= stop + 0.5)] = 1.71
+    assert stray_wordline_peak(cycles, time, traces, 1.5)[0] == pytest.approx(1.71)
+    assert stray_wordline_peak(cycles, time, traces, 2.5)[0] == 0.0
+
+
+def test_stray_peak_rejects_garbled_traces():
+    cycles = address_step_cycles()
+    time = step_grid(cycles)
+    traces = step_wordlines(cycles, time)
+    short = dict(traces)
+    short[(0, 5)] = traces[(0, 5)][:-1]
+    with pytest.raises(ValueError, match="rwl5 has"):
+        stray_wordline_peak(cycles, time, short, 1.5)
+    broken = dict(traces)
+    broken[(1, 9)] = np.where(time > 100.0, np.nan, traces[(1, 9)])
+    with pytest.raises(ValueError, match="wwl9 holds a non-finite"):
+        stray_wordline_peak(cycles, time, broken, 1.5)
+    with pytest.raises(ValueError, match="no wordline"):
+        stray_wordline_peak(cycles, time, {}, 1.5)
 
 
 def test_wrong_trace_count_fails():

@@ -71,10 +71,31 @@ NOMINAL_CODE = 4
 
 
 def address_step_cycles():
-    """Rows 0111 and 1000 with opposite data, stepped back and forth (one data bit)."""
+    """Rows 0111 and 1000 with opposite data, one data bit.
+
+    Each block walks every step between the two rows once: write to write, write to
+    read, read to write and read to read, up and down. The second block inverts the data.
+    """
     low, high = 0b0111, 0b1000
     cycles = [Cycle(0, 0, 0, 0)] * IDLE_CYCLES
-    for first in (0, 1):
-        cycles += [Cycle(1, 1, low, first), Cycle(1, 1, high, 1 - first)]
-        cycles += [Cycle(1, 0, row, data) for row, data in ((low, first), (high, 1 - first)) * 2]
+    for data in (0, 1):
+        words = {low: data, high: 1 - data}
+        for we, row in ((1, low), (1, high), (1, low), (0, high), (0, low), (1, high), (0, low), (0, high)):
+            cycles.append(Cycle(1, we, row, words[row]))
     return cycles
+
+
+# A wordline is below 1 mV 2.6 ns after the falling clock edge at ss_cold (-40 C). Its phase is given
+# 4 ns, which still ends 6 ns before the next rising edge, where a stale row would fire.
+WORDLINE_FALL_NS = 4.0
+
+
+def phase_windows(cycles, we, row, allowance_ns):
+    """Intervals in which a row's read (we = 0) or write (we = 1) wordline may be high.
+
+    A phase runs from the cycle's rising edge to its falling edge, and its wordline
+    is given allowance_ns more to fall.
+    """
+    return [(clock_rise_ns(index), clock_rise_ns(index) + PERIOD_NS / 2 + allowance_ns)
+            for index, cycle in enumerate(cycles)
+            if cycle.ce and cycle.we == we and cycle.address == row]

@@ -1,7 +1,7 @@
 """Read-back scoring of the whole-macro bench."""
 import numpy as np
 
-from .patterns import BITS, clock_rise_ns, sample_ns
+from .patterns import BITS, clock_rise_ns, phase_windows, sample_ns
 
 
 def word_at(time_ns, traces, threshold, at_ns):
@@ -71,3 +71,38 @@ def score(cycles, time_ns, traces, threshold, bits=BITS):
         word = word_at(time_ns, traces, threshold, sample_ns(index))
         right += bits - bin(word ^ cycles[index].data).count("1")
     return compared - right, stray_crossings(cycles, time_ns, traces, threshold)
+
+
+def wordline_name(we, row):
+    return f"{'rw'[we]}wl{row}"
+
+
+def stray_wordline_peak(cycles, time_ns, wordlines, allowance_ns):
+    """Highest level of any wordline outside its own row's phases.
+
+    wordlines maps (we, row) to a trace, we = 0 for the read wordline and 1 for the
+    write wordline. Returns (volts, (we, row), time_ns) of the highest point.
+    """
+    time_ns = np.asarray(time_ns, dtype=float)
+    if time_ns.size < 2 or np.any(np.diff(time_ns) < 0):
+        raise ValueError("time must hold at least two increasing points")
+    if not wordlines:
+        raise ValueError("no wordline traces")
+    peak = None
+    for (we, row), trace in sorted(wordlines.items()):
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time_ns.shape:
+            raise ValueError(f"wordline {wordline_name(we, row)} has {trace.size} points, time has {time_ns.size}")
+        if not np.all(np.isfinite(trace)):
+            raise ValueError(f"wordline {wordline_name(we, row)} holds a non-finite value")
+        outside = np.ones(time_ns.shape, dtype=bool)
+        for start, stop in phase_windows(cycles, we, row, allowance_ns):
+            outside &= ~((time_ns >= start) & (time_ns <= stop))
+        if not outside.any():
+            continue
+        index = np.flatnonzero(outside)[np.argmax(trace[outside])]
+        if peak is None or trace[index] > peak[0]:
+            peak = (float(trace[index]), (we, row), float(time_ns[index]))
+    if peak is None:
+        raise ValueError("every wordline sample lies inside a phase, so nothing was measured")
+    return peak
