@@ -13,6 +13,7 @@ from varbank.measure import (
     hold_margin,
     read_currents,
     read_wrdata,
+    two_ramps,
     write_margin,
 )
 
@@ -166,11 +167,24 @@ def single_state_pair():
     return q, qb_of_q, qb, q_of_qb
 
 
+def test_lopsided_reports_lobe_of_q0_in_both_orders():
+    curves = step_pair(1.0, 0.4, 0.7)
+    assert hold_margin(*curves, state=0) == pytest.approx(0.3, abs=1e-12)
+    assert hold_margin(*swapped(*curves), state=0) == pytest.approx(0.6, abs=1e-12)
+
+
+def test_hold_margin_rejects_unknown_state():
+    with pytest.raises(ValueError, match="state must be"):
+        hold_margin(*step_pair(1.0, 0.5, 0.5), state=2)
+
+
 def test_single_state_cell_has_no_margin_in_both_orders():
     curves = single_state_pair()
     assert butterfly_squares(*curves) == (0.0, 0.0)
     assert hold_margin(*curves) == 0.0
     assert hold_margin(*swapped(*curves)) == 0.0
+    assert hold_margin(*curves, state=0) == 0.0
+    assert hold_margin(*swapped(*curves), state=0) == 0.0
 
 
 def test_smooth_single_state_cell_has_no_margin_in_both_orders():
@@ -242,6 +256,41 @@ def test_write_margin_wrong_direction():
     time, wwl, q, qb = write_sweep(0.9)
     with pytest.raises(ValueError, match="does not hold q = 1"):
         write_margin(time, wwl, qb, q, vmax=1.71)
+
+
+def test_write_margin_of_a_one():
+    # writing q from 0 to 1: the same sweep read with the nodes swapped
+    time, wwl, q, qb = write_sweep(1.1)
+    assert flip_voltage(time, wwl, qb, q, start=0) == pytest.approx(1.1, abs=1e-9)
+    assert write_margin(time, wwl, qb, q, vmax=1.71, start=0) == pytest.approx(0.61, abs=1e-9)
+    with pytest.raises(ValueError, match="does not hold q = 0"):
+        flip_voltage(time, wwl, q, qb, start=0)
+    with pytest.raises(ValueError, match="start must be"):
+        flip_voltage(time, wwl, q, qb, start=-1)
+
+
+def two_ramp_sweep(top=2.11):
+    rise = np.linspace(0.0, top, 201)
+    return np.concatenate(([0.0, 0.0], rise, np.linspace(top, 0.0, 11)[1:], [0.0, 0.0], rise))
+
+
+def test_two_ramps_are_split_at_ground():
+    wwl = two_ramp_sweep()
+    first, second = two_ramps(wwl)
+    assert wwl[first][0] == 0.0 and wwl[first][-1] == pytest.approx(2.11)
+    assert np.all(np.diff(wwl[first]) >= 0) and np.all(np.diff(wwl[second]) >= 0)
+    assert wwl[second][0] == 0.0 and wwl[second].size == 201
+    assert second.start == first.stop + 12
+
+
+def test_two_ramps_reject_a_short_second_ramp_or_none():
+    wwl = two_ramp_sweep()
+    with pytest.raises(ValueError, match="short of"):
+        two_ramps(wwl[:-50])
+    with pytest.raises(ValueError, match="never returns to ground"):
+        two_ramps(np.linspace(0.0, 2.11, 50))
+    with pytest.raises(ValueError, match="finite"):
+        two_ramps(np.where(wwl > 2.0, np.nan, wwl))
 
 
 def test_write_margin_rejects_bad_sweeps():

@@ -108,26 +108,31 @@ def _lobe(separation):
     return float(largest)
 
 
-def hold_margin(q, qb_of_q, qb, q_of_qb):
-    """Hold margin: the square of the q = 1 lobe, or 0 when either lobe is missing.
+def hold_margin(q, qb_of_q, qb, q_of_qb, state=1):
+    """Hold margin: the square of the lobe of `state` (q = 1 or q = 0), or 0 when either lobe is missing.
 
     The cell is DC-symmetric, so the lobes are nominally equal. Taking one fixed lobe keeps
     the sample distribution unfolded, where the smaller of the two would bias the mean up
     and the sigma down.
     """
+    if state not in (0, 1):
+        raise ValueError(f"state must be 0 or 1, got {state!r}")
     lobe_q1, lobe_q0 = butterfly_squares(q, qb_of_q, qb, q_of_qb)
     if lobe_q1 == 0 or lobe_q0 == 0:
         return 0.0
-    return lobe_q1
+    return lobe_q1 if state == 1 else lobe_q0
 
 
-def flip_voltage(time, wwl, q, qb):
-    """Write-wordline level at which a cell holding q = 1 flips, from a rising wordline sweep.
+def flip_voltage(time, wwl, q, qb, start=1):
+    """Write-wordline level at which a cell holding q = start flips, from a rising wordline sweep.
 
-    The flip is the first point where q falls through qb, interpolated linearly.
+    The flip is the first point where the node that started high falls through the other,
+    interpolated linearly.
     """
     time = np.asarray(time, dtype=float)
     wwl, q, qb = (np.asarray(v, dtype=float) for v in (wwl, q, qb))
+    if start not in (0, 1):
+        raise ValueError(f"start must be 0 or 1, got {start!r}")
     if time.ndim != 1 or any(v.shape != time.shape for v in (wwl, q, qb)):
         raise ValueError("time, wwl, q and qb must be 1-D arrays of one length")
     if time.size < 2:
@@ -139,9 +144,9 @@ def flip_voltage(time, wwl, q, qb):
     if np.any(np.diff(wwl) < 0):
         raise ValueError("the write wordline is not a rising sweep")
 
-    difference = q - qb
+    difference = q - qb if start == 1 else qb - q
     if difference[0] <= 0:
-        raise ValueError(f"the cell does not hold q = 1 at the start (q - qb = {difference[0]:.3g} V)")
+        raise ValueError(f"the cell does not hold q = {start} at the start (q - qb = {q[0] - qb[0]:.3g} V)")
     below = np.nonzero(difference <= 0)[0]
     if below.size == 0:
         raise ValueError(f"no flip up to wwl = {wwl[-1]:.3f} V")
@@ -151,9 +156,29 @@ def flip_voltage(time, wwl, q, qb):
     return wwl[k - 1] + share * (wwl[k] - wwl[k - 1])
 
 
-def write_margin(time, wwl, q, qb, vmax):
+def write_margin(time, wwl, q, qb, vmax, start=1):
     """Write margin in volts: the wordline rail vmax less the flipping wordline level."""
-    return vmax - flip_voltage(time, wwl, q, qb)
+    return vmax - flip_voltage(time, wwl, q, qb, start)
+
+
+def two_ramps(wwl, floor=1e-3):
+    """Index slices of two rising wordline ramps to the same top, with a return to ground between.
+
+    The first runs from the start to the first peak, the second from the last point at
+    ground after it to the end.
+    """
+    wwl = np.asarray(wwl, dtype=float)
+    if wwl.ndim != 1 or wwl.size < 4 or not np.all(np.isfinite(wwl)):
+        raise ValueError("the wordline must be a finite 1-D sweep of 4 points at least")
+    top = wwl.max()
+    peak = int(np.argmax(wwl))
+    grounded = np.nonzero(wwl[peak:] <= floor)[0]
+    if grounded.size == 0:
+        raise ValueError("the wordline never returns to ground after its first ramp")
+    start = peak + int(grounded[-1])
+    if wwl[start:].max() < top - floor:
+        raise ValueError(f"the second ramp stops at {wwl[start:].max():.3f} V, short of {top:.3f} V")
+    return slice(0, peak + 1), slice(start, wwl.size)
 
 
 def check_stored(q, qb, va, bit):
