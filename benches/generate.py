@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Types out the generated benches: macro_rw.sp and addr_steps.sp."""
+"""Types out the generated benches: macro_rw.sp, addr_steps.sp and cross_rw.sp."""
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
-from varbank.patterns import BITS, NOMINAL_CODE, address_step_cycles, macro_rw_cycles, stop_ns  # noqa: E402
+from varbank.patterns import (BITS, NOMINAL_CODE, address_step_cycles, clock_rise_ns, cross_rw_cycles,  # noqa: E402
+                              macro_rw_cycles, stop_ns)
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
 ROWS = 16
@@ -33,17 +34,28 @@ def ending(stop, saved, data_file):
             ".end"]
 
 
-def macro_rw():
-    cycles = macro_rw_cycles()
+def whole_macro(title, cycles):
     din = [f"din{bit}" for bit in range(BITS)]
     dout = [f"dout{bit}" for bit in range(BITS)]
-    lines = ["var_bank checkerboard, inverse and distinct words written and read back",
-             *includes(("control", "row_decoder", "column", "var_bank")), GENERATED, ""]
+    lines = [title, *includes(("control", "row_decoder", "column", "var_bank")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, din) + trim_pins(NOMINAL_CODE)
     lines += ["", f"xdut clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax 0 var_bank", ""]
     lines += [f"c{name} {name} 0 10f" for name in dout]
-    saved = "v(va) " + " ".join(f"v({name})" for name in dout) + " i(vva) i(vvm)"
+    return lines, " ".join(f"v({name})" for name in dout)
+
+
+def macro_rw():
+    cycles = macro_rw_cycles()
+    lines, douts = whole_macro("var_bank checkerboard, inverse and distinct words written and read back", cycles)
+    saved = f"v(va) {douts} i(vva) i(vvm)"
     return "\n".join(lines + ending(stop_ns(cycles), saved, "macro_rw.txt")) + "\n"
+
+
+def cross_rw():
+    # ends at the rising edge after the last read, since no standby is measured
+    cycles = cross_rw_cycles()
+    lines, douts = whole_macro("var_bank checkerboard and inverse at rows 0, 7, 8 and 15, written and read back", cycles)
+    return "\n".join(lines + ending(clock_rise_ns(len(cycles)), f"v(va) {douts}", "cross_rw.txt")) + "\n"
 
 
 def addr_steps():
@@ -60,3 +72,4 @@ def addr_steps():
 if __name__ == "__main__":
     (HERE / "macro_rw.sp").write_text(macro_rw())
     (HERE / "addr_steps.sp").write_text(addr_steps())
+    (HERE / "cross_rw.sp").write_text(cross_rw())

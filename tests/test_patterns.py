@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from varbank.patterns import (BITS, DISTINCT_WORDS, PERIOD_NS, WORDS, address_step_cycles,  # noqa: E402
-                              checkerboard, clock_rise_ns, input_change_ns, macro_rw_cycles,
-                              phase_windows, sample_ns, stop_ns)
+                              checkerboard, clock_rise_ns, cross_rw_cycles, input_change_ns,
+                              macro_rw_cycles, phase_windows, sample_ns, stop_ns)
 from varbank.readback import score, stray_wordline_peak  # noqa: E402
 
 
@@ -198,6 +198,24 @@ def test_address_steps_write_each_row_before_reading_it():
             written.add(cycle.address)
         elif cycle.ce:
             assert cycle.address in written
+
+
+def test_crossing_sequence_reads_back_both_checkerboards():
+    cycles = cross_rw_cycles()
+    assert scored(cycles, run_memory(cycles)) == (0, 0)
+    reads = [cycle for cycle in cycles if cycle.ce and not cycle.we]
+    assert [cycle.address for cycle in reads] == [0, 7, 8, 15] * 2
+    # every bit is read as a 0 and as a 1, and rows 7 and 8 hold opposite words
+    assert {cycle.data for cycle in reads} == {0x5555, 0xAAAA}
+    for first, second in zip(reads[:4], reads[4:]):
+        assert first.data ^ second.data == 0xFFFF
+    assert reads[1].data ^ reads[2].data == 0xFFFF
+
+
+def test_crossing_sequence_catches_a_stuck_bit():
+    cycles = cross_rw_cycles()
+    words = [word | 0x0100 for word in run_memory(cycles)]
+    assert scored(cycles, words)[0] == 4
 
 
 # wordlines outside their phases

@@ -69,6 +69,8 @@ def stop_ns(cycles):
 # sense-delay code chosen by the trim bench at tt, used by the whole-macro bench
 NOMINAL_CODE = 4
 
+CROSSING_ROWS = (0, 7, 8, 15)
+
 
 def address_step_cycles():
     """Rows 0111 and 1000 with opposite data, one data bit.
@@ -88,6 +90,15 @@ def address_step_cycles():
 # A wordline is below 1 mV 2.6 ns after the falling clock edge at ss_cold (-40 C). Its phase is given
 # 4 ns, which still ends 6 ns before the next rising edge, where a stale row would fire.
 WORDLINE_FALL_NS = 4.0
+
+
+def cross_rw_cycles():
+    """Checkerboard words at the end rows and the middle pair written and read back, then their inverse."""
+    cycles = [Cycle(0, 0, 0, 0)] * IDLE_CYCLES
+    for pattern in (checkerboard, inverse_checkerboard):
+        cycles += [Cycle(1, 1, row, pattern(row)) for row in CROSSING_ROWS]
+        cycles += [Cycle(1, 0, row, pattern(row)) for row in CROSSING_ROWS]
+    return cycles
 
 
 def phase_windows(cycles, we, row, allowance_ns):
