@@ -69,8 +69,6 @@ def stop_ns(cycles):
 # sense-delay code chosen by the trim bench at tt, used by the whole-macro bench
 NOMINAL_CODE = 4
 
-CROSSING_ROWS = (0, 7, 8, 15)
-
 
 def address_step_cycles():
     """Rows 0111 and 1000 with opposite data, one data bit.
@@ -87,9 +85,8 @@ def address_step_cycles():
     return cycles
 
 
-# A wordline is below 1 mV 2.6 ns after the falling clock edge at ss_cold (-40 C). Its phase is given
-# 4 ns, which still ends 6 ns before the next rising edge, where a stale row would fire.
-WORDLINE_FALL_NS = 4.0
+# the end rows and the pair across the 0111 to 1000 step
+CROSSING_ROWS = (0, 7, 8, 15)
 
 
 def cross_rw_cycles():
@@ -99,6 +96,11 @@ def cross_rw_cycles():
         cycles += [Cycle(1, 1, row, pattern(row)) for row in CROSSING_ROWS]
         cycles += [Cycle(1, 0, row, pattern(row)) for row in CROSSING_ROWS]
     return cycles
+
+
+# A wordline is below 1 mV 2.4 ns after the falling clock edge at ss_cold (-40 C). Its phase is given
+# 4 ns, which still ends 6 ns before the next rising edge, where a stale row would fire.
+WORDLINE_FALL_NS = 4.0
 
 
 def phase_windows(cycles, we, row, allowance_ns):
