@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the generated benches: macro_rw.sp, addr_steps.sp and column_rw.sp."""
+"""Types out the generated benches: macro_rw.sp, addr_steps.sp, cross_rw.sp and column_rw.sp."""
 import sys
 from pathlib import Path
 
@@ -7,8 +7,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
 from varbank.column import ROWS as COLUMN_ROWS, column_pins, column_rw_cycles  # noqa: E402
-from varbank.patterns import (BITS, NOMINAL_CODE, address_step_cycles, clock_rise_ns, macro_rw_cycles,  # noqa: E402
-                              stop_ns)
+from varbank.patterns import (BITS, NOMINAL_CODE, address_step_cycles, clock_rise_ns, cross_rw_cycles,  # noqa: E402
+                              macro_rw_cycles, stop_ns)
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
 ROWS = 16
@@ -35,17 +35,28 @@ def ending(stop, saved, data_file):
             ".end"]
 
 
-def macro_rw():
-    cycles = macro_rw_cycles()
+def whole_macro(title, cycles):
     din = [f"din{bit}" for bit in range(BITS)]
     dout = [f"dout{bit}" for bit in range(BITS)]
-    lines = ["var_bank checkerboard, inverse and distinct words written and read back",
-             *includes(("control", "row_decoder", "var_bank")), GENERATED, ""]
+    lines = [title, *includes(("control", "row_decoder", "var_bank")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, din) + trim_pins(NOMINAL_CODE)
     lines += ["", f"xdut clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax 0 var_bank", ""]
     lines += [f"c{name} {name} 0 10f" for name in dout]
-    saved = "v(va) " + " ".join(f"v({name})" for name in dout) + " i(vva) i(vvm)"
+    return lines, " ".join(f"v({name})" for name in dout)
+
+
+def macro_rw():
+    cycles = macro_rw_cycles()
+    lines, douts = whole_macro("var_bank checkerboard, inverse and distinct words written and read back", cycles)
+    saved = f"v(va) {douts} i(vva) i(vvm)"
     return "\n".join(lines + ending(stop_ns(cycles), saved, "macro_rw.txt")) + "\n"
+
+
+def cross_rw():
+    # ends at the rising edge after the last read, since no standby is measured
+    cycles = cross_rw_cycles()
+    lines, douts = whole_macro("var_bank checkerboard and inverse at rows 0, 7, 8 and 15, written and read back", cycles)
+    return "\n".join(lines + ending(clock_rise_ns(len(cycles)), f"v(va) {douts}", "cross_rw.txt")) + "\n"
 
 
 def addr_steps():
@@ -54,8 +65,7 @@ def addr_steps():
              *includes(("control", "row_decoder", "column_slice")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, ["din"]) + trim_pins(NOMINAL_CODE)
     lines += ["", "xdut clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax 0 column_slice", "cdout dout 0 10f"]
-    others = [row for row in range(ROWS) if row not in (0b0111, 0b1000)]
-    wordlines = " ".join(f"v(xdut.{kind}{row})" for row in others for kind in ("rwl", "wwl"))
+    wordlines = " ".join(f"v(xdut.{kind}{row})" for row in range(ROWS) for kind in ("rwl", "wwl"))
     saved = f"v(va) v(dout) {wordlines}"
     return "\n".join(lines + ending(stop_ns(cycles), saved, "addr_steps.txt")) + "\n"
 
@@ -74,4 +84,5 @@ def column_rw():
 if __name__ == "__main__":
     (HERE / "macro_rw.sp").write_text(macro_rw())
     (HERE / "addr_steps.sp").write_text(addr_steps())
+    (HERE / "cross_rw.sp").write_text(cross_rw())
     (HERE / "column_rw.sp").write_text(column_rw())
