@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
 from varbank.patterns import BITS, EDGE_NS, NOMINAL_CODE, address_step_cycles, macro_rw_cycles, stop_ns  # noqa: E402
-from varbank.netlist import path_between  # noqa: E402
+from varbank.netlist import instances, path_between, pins  # noqa: E402
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
 ROWS = 16
@@ -74,11 +74,28 @@ READ_PHASE_NS = 8.0
 SENSE_STOP_NS = 29.0
 
 
+def block_lines(block, source, target, nets=None, side_inputs=()):
+    """Gates of a block from net source to net target, copied with vss as ground and nets renamed."""
+    text = (HERE.parent / "circuits" / f"{block}.spice").read_text()
+    rename = {"vss": "0", **(nets or {})}
+    stage = path_between(text, block, source, target, side_inputs=side_inputs)
+    return [" ".join(rename.get(word, word) for word in words) for words in stage]
+
+
 def control_lines(source, target):
-    """Gates of the control block from source to target, copied with vss as ground."""
-    text = (HERE.parent / "circuits" / "control.spice").read_text()
-    stage = path_between(text, "control", source, target, side_inputs=("rd",))
-    return [" ".join("0" if word == "vss" else word for word in words) for words in stage]
+    return block_lines("control", source, target, side_inputs=("rd",))
+
+
+def idle_row_gate(net):
+    """Read row gate of row 4 with row 0 selected: its low-pair predecode input high, its high-pair one low.
+
+    Row 1's gate, with the low-pair input low instead, leaves two stack nodes isolated, which
+    costs the dc sweep of the trip a gmin stepping at every point at ss_cold.
+    """
+    text = (HERE.parent / "circuits" / "row_decoder.spice").read_text()
+    gate = next(words for words in instances(text, "row_decoder") if pins(words)[1] == "rinb4")
+    rename = {"pl0": "va", "ph1": "0", "rd": net, "rinb4": "idle", "vss": "0"}
+    return " ".join(["xload_rd", *(rename.get(word, word) for word in gate[1:])])
 
 
 def ramp(points):
@@ -123,12 +140,12 @@ def sense_margin():
              *control_lines("rdb", "rd"),
              *control_lines("rdb", "pre_b"), "",
              "* selected row gate and its read wordline driver",
-             "xrow va va rd rinb va 0 nand3",
-             "xrowi rinb rin va 0 inv",
-             "xrwd rin rinb rwl0 va vmax 0 wl_driver",
+             *block_lines("row_decoder", "rd", "rin0", nets={"pl0": "va", "ph0": "va"},
+                          side_inputs=("pl0", "ph0")),
+             "xrwd0 rin0 rinb0 rwl0 va vmax 0 wl_driver",
              f"* wordline wire and the read-port gates of the other {others} columns",
              f"crwl rwl0 0 {read_wordline_ff:.2f}f", "",
-             *copied_load("rd", "xload_rd va 0 {net} idle va 0 nand3", others,
+             *copied_load("rd", idle_row_gate("{net}"), others,
                           f"the other {others} row gates on rd, the high-pair predecode input low")]
 
     lines += ["", f"* sense delay at the lower neighbour of the nominal code {NOMINAL_CODE}"]
