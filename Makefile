@@ -13,9 +13,9 @@ netlists:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-# the typical whole-macro run
+# the typical whole-macro runs, one at a time for memory
 check: netlists
-	signoff sim $(CONFIG) macro_rw --corner tt
+	signoff sim $(CONFIG) macro_rw macro_words --corner tt -j 1
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the generated benches: macro_rw.sp, addr_steps.sp and sense_margin.sp."""
+"""Types out the generated benches: macro_rw.sp, macro_words.sp, addr_steps.sp and sense_margin.sp."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -7,7 +7,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
-from varbank.patterns import BITS, EDGE_NS, NOMINAL_CODE, address_step_cycles, macro_rw_cycles, stop_ns  # noqa: E402
+from varbank.patterns import (BITS, EDGE_NS, NOMINAL_CODE, address_step_cycles, macro_rw_cycles,  # noqa: E402
+                              macro_words_cycles, stop_ns)
 from varbank.netlist import instances, path_between, pins  # noqa: E402
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
@@ -43,17 +44,27 @@ def ending(stop, saved, data_file):
             ".end"]
 
 
-def macro_rw():
-    cycles = macro_rw_cycles()
+def whole_macro(title, cycles, saved_extra, stop, data_file):
     din = [f"din{bit}" for bit in range(BITS)]
     dout = [f"dout{bit}" for bit in range(BITS)]
-    lines = ["var_bank checkerboard, inverse and distinct words written and read back",
-             *includes(("control", "row_decoder", "column", "var_bank")), GENERATED, ""]
+    lines = [title, *includes(("control", "row_decoder", "column", "var_bank")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, din) + trim_pins(NOMINAL_CODE)
     lines += ["", f"xdut clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax 0 var_bank", ""]
     lines += [f"c{name} {name} 0 10f" for name in dout]
-    saved = "v(va) " + " ".join(f"v({name})" for name in dout) + " i(vva) i(vvm)"
-    return "\n".join(lines + ending(stop_ns(cycles), saved, "macro_rw.txt")) + "\n"
+    saved = "v(va) " + " ".join(f"v({name})" for name in dout) + saved_extra
+    return "\n".join(lines + ending(stop, saved, data_file)) + "\n"
+
+
+def macro_rw():
+    cycles = macro_rw_cycles()
+    return whole_macro("var_bank checkerboard and inverse written and read back, then the clock stopped",
+                       cycles, " i(vva) i(vvm)", stop_ns(cycles), "macro_rw.txt")
+
+
+def macro_words():
+    cycles = macro_words_cycles()
+    return whole_macro("var_bank 16 distinct words written and read back",
+                       cycles, "", stop_ns(cycles, standby_ns=0.0), "macro_words.txt")
 
 
 def addr_steps():
@@ -216,5 +227,6 @@ def sense_margin():
 
 if __name__ == "__main__":
     (HERE / "macro_rw.sp").write_text(macro_rw())
+    (HERE / "macro_words.sp").write_text(macro_words())
     (HERE / "addr_steps.sp").write_text(addr_steps())
     (HERE / "sense_margin.sp").write_text(sense_margin())

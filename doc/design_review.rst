@@ -100,8 +100,8 @@ Second review
    * - 1
      - A checkerboard cannot see an aliased address or crossed data bits, because rows of equal parity hold the same word.
      - high
-     - macro_rw also writes and reads back 16 words whose rows and columns all differ, and counts its errors in bad_bits with both checkerboards.
-     - macro_rw (768 bits compared); tests of the pattern and the read-back score with aliased, crossed-row and crossed-bit memories; planted fault crossed_read_wordlines (read wordlines of rows 7 and 8 crossed), caught by address_steps.
+     - macro_words writes and reads back 16 words whose rows and columns all differ, on the whole macro at tt. Such a fault is wiring and fails at every corner, so the other corners run only the checkerboards in macro_rw.
+     - function_distinct_words from macro_words at tt (256 bits compared); tests of the pattern and the read-back score with aliased, crossed-row and crossed-bit memories, which pass the checkerboards alone; planted fault crossed_read_wordlines (read wordlines of rows 7 and 8 crossed), caught by address_steps.
    * - 2
      - Model Vmin names no trim code, a capture that never completes within the phase counts as a pass, and a failing lowest point can still be reported.
      - medium

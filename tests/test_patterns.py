@@ -6,9 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from varbank.patterns import (BITS, DISTINCT_WORDS, PERIOD_NS, WORDS, address_step_cycles,  # noqa: E402
-                              checkerboard, clock_rise_ns, input_change_ns, macro_rw_cycles,
-                              sample_ns, stop_ns)
+from varbank.patterns import (BITS, DISTINCT_WORDS, PERIOD_NS, STANDBY_NS, WORDS,  # noqa: E402
+                              address_step_cycles, checkerboard, clock_rise_ns, input_change_ns,
+                              macro_rw_cycles, macro_words_cycles, sample_ns, stop_ns)
 from varbank.readback import score  # noqa: E402
 
 
@@ -27,12 +27,28 @@ def test_checkerboard_alternates_rows_and_columns():
     assert checkerboard(0) & 0b11 == 0b01
 
 
+def accesses(cycles, write):
+    return [cycle for cycle in cycles if cycle.ce and cycle.we == write]
+
+
 def test_sequence_writes_then_reads_each_pattern():
     cycles = macro_rw_cycles()
-    reads = [cycle for cycle in cycles if cycle.ce and not cycle.we]
-    writes = [cycle for cycle in cycles if cycle.ce and cycle.we]
-    assert len(reads) == len(writes) == 3 * WORDS
+    reads, writes = accesses(cycles, 0), accesses(cycles, 1)
+    assert len(reads) == len(writes) == 2 * WORDS
     assert [cycle.address for cycle in reads[:WORDS]] == list(range(WORDS))
+
+
+def test_corners_run_the_checkerboards_and_typical_the_distinct_words():
+    assert {cycle.data for cycle in accesses(macro_rw_cycles(), 0)} == {0x5555, 0xAAAA}
+    words = macro_words_cycles()
+    assert [cycle.data for cycle in accesses(words, 1)] == list(DISTINCT_WORDS)
+    assert [cycle.data for cycle in accesses(words, 0)] == list(DISTINCT_WORDS)
+
+
+def test_only_the_checkerboard_run_has_a_standby_interval():
+    cycles = macro_words_cycles()
+    assert stop_ns(cycles, standby_ns=0.0) == clock_rise_ns(len(cycles))
+    assert stop_ns(macro_rw_cycles()) == clock_rise_ns(len(macro_rw_cycles())) + STANDBY_NS
 
 
 def test_inputs_change_half_a_period_from_the_capturing_edge():
@@ -107,12 +123,13 @@ def test_stuck_dout_fails_every_other_bit():
 
 @pytest.mark.parametrize("fault", [dict(alias_a3=True), dict(swap_read_rows=(2, 4)), dict(cross_bits=(0, 2))])
 def test_wiring_faults_fail_the_distinct_words(fault):
-    cycles = macro_rw_cycles()
+    cycles = macro_words_cycles()
     bad, _ = scored(cycles, run_memory(cycles, **fault))
     assert bad > 0
 
-    checkerboards_only = [cycle for cycle in cycles if cycle.data in (0x5555, 0xAAAA) or not cycle.ce]
-    bad, _ = scored(checkerboards_only, run_memory(checkerboards_only, **fault))
+    # the checkerboards alone pass these faults, so the typical distinct-word run must stay
+    cycles = macro_rw_cycles()
+    bad, _ = scored(cycles, run_memory(cycles, **fault))
     assert bad == 0
 
 

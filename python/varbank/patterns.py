@@ -37,16 +37,26 @@ def distinct(address):
     return DISTINCT_WORDS[address]
 
 
-PATTERNS = (checkerboard, inverse_checkerboard, distinct)
+# every corner runs the checkerboards, the typical corner alone the distinct words
+CORNER_PATTERNS = (checkerboard, inverse_checkerboard)
+TYPICAL_PATTERNS = (distinct,)
 
 
-def macro_rw_cycles():
+def write_read_cycles(patterns):
     """Idle cycles, then each pattern written and read back in address order."""
     cycles = [Cycle(0, 0, 0, 0)] * IDLE_CYCLES
-    for pattern in PATTERNS:
+    for pattern in patterns:
         cycles += [Cycle(1, 1, address, pattern(address)) for address in range(WORDS)]
         cycles += [Cycle(1, 0, address, pattern(address)) for address in range(WORDS)]
     return cycles
+
+
+def macro_rw_cycles():
+    return write_read_cycles(CORNER_PATTERNS)
+
+
+def macro_words_cycles():
+    return write_read_cycles(TYPICAL_PATTERNS)
 
 
 def clock_rise_ns(index):
@@ -63,8 +73,9 @@ def sample_ns(index):
     return clock_rise_ns(index + 1) - 1.0
 
 
-def stop_ns(cycles):
-    return clock_rise_ns(len(cycles)) + STANDBY_NS
+def stop_ns(cycles, standby_ns=STANDBY_NS):
+    """End of a run: the rising edge after the last cycle, then the stopped-clock interval."""
+    return clock_rise_ns(len(cycles)) + standby_ns
 
 # sense-delay code chosen by the trim bench at tt, used by the whole-macro bench
 NOMINAL_CODE = 4

@@ -94,7 +94,7 @@ The tests (netlists typed out again, then the Python tests):
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out column, column_slice and var_bank |
-| benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw and addr_steps |
+| benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw, macro_words, addr_steps and sense_margin |
 | python/varbank/ | measurements, access sequences and the trim procedure |
 | rtl/ | the March C- self-test |
 | tests/ | pytest tests and the self-test's Icarus testbench |
