@@ -100,7 +100,7 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out column, column_slice and var_bank |
-| benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw, addr_steps and column_rw |
+| benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw, macro_words, addr_steps, column_rw and sense_margin |
 | layout/ | the column's Magic Tcl script |
 | python/varbank/ | measurements, access sequences and the trim procedure |
 | rtl/ | the March C- self-test |
