@@ -153,7 +153,7 @@ def sense_margin():
     circuit = circuit_generator()
     others = circuit.COLUMNS - 1
     across_ff = circuit.ACROSS_COLUMN_FF * circuit.COLUMNS
-    read_wordline_ff = circuit.WORDLINE_FF + circuit.missing_columns_ff("rwl")
+    read_wordline_ff = circuit.WORDLINE_FF + circuit.missing_wordline_ff("rwl")
     zero_read, one_read = READ_STARTS_NS
     write_ns = zero_read + READ_PHASE_NS + 2.0
 

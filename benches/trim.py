@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
-import shutil
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,29 +12,16 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from varbank import trim, waveform  # noqa: E402
 from varbank.measure import read_wrdata  # noqa: E402
-from varbank.patterns import BITS, EDGE_NS, PERIOD_NS, Cycle, clock_rise_ns  # noqa: E402
+from varbank.patterns import BITS, PERIOD_NS, Cycle, clock_rise_ns, march_cycles  # noqa: E402
 from varbank.readback import score  # noqa: E402
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
 SEARCH_VA = 1.3
 SEARCH_TEMP = 125.0
 PERIOD = PERIOD_NS * 1e-9
-EDGE = EDGE_NS * 1e-9
 
-# the self-test's outputs move this long after clk crosses mid-rail, clear of the
-# slice's input hold window and well inside its setup window
-LOGIC_DELAY = 2e-9
-
-# ngspice lowers trtol to 1 whenever an xspice device is present, though here those are only
-# the bridges. Restoring 7 ran one code of March C- on the slice 1.3 times faster, with sense
-# and dout edges moving by less than 0.3 ps.
-XTRTOL = "set xtrtol=7"
-
-SLICE_PINS = "clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax vss"
-BIST_SOURCES = [ROOT / "rtl" / "march_bist.sv", ROOT / "benches" / "march_bist_cosim.sv"]
-CYCLES_PER_CODE = 161
-CODES_PER_RUN = 2
-SEARCH_RUNS = 4
+SLICE_COLUMNS = 4
+SEARCH_RUNS = 2
 
 
 class BenchError(Exception):
@@ -133,15 +120,6 @@ def supplies(va, vmax):
     return f"vva va 0 {va:g}\nvvmax vmax 0 {vmax:g}\nvvss vss 0 0\n"
 
 
-def clock(va):
-    return (f"vclk clk_drive 0 pulse(0 {va:g} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})\n"
-            "rclk clk_drive clk 1k\n")
-
-
-def edge_time(cycle):
-    return PERIOD / 2 + cycle * PERIOD
-
-
 # simulation
 
 def run_ngspice(deck_text, folder, name):
@@ -173,73 +151,54 @@ def measured(log, name):
         raise BenchError(f"unreadable measurement {name} = {found[-1]}") from None
 
 
-def compile_bist(folder):
-    for tool in ("iverilog", "ngspice"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on the path")
-    image = folder / "march_bist_cosim.vvp"
-    command = ["iverilog", "-g2012", "-s", "march_bist_cosim", "-o", str(image)] + [str(path) for path in BIST_SOURCES]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    return image
+def march(env, name, va, vmax, temp, codes, folders):
+    """March C- on code_slice, one column at each code; pass flags by code.
 
-
-def march(env, image, name, va, vmax, temp, first_code, codes, folders):
-    """March C- on column_slice through the co-simulated self-test; pass flags by code."""
+    Every column runs the self-test's sequence at once and is scored on its own dout, so one
+    transient covers up to four codes while the periphery is simulated once.
+    """
+    if not 1 <= len(codes) <= SLICE_COLUMNS:
+        raise BenchError(f"{name}: {len(codes)} codes for a slice of {SLICE_COLUMNS} columns")
+    # a slice with fewer codes than columns repeats the last code on the spare columns
+    columns = list(codes) + [codes[-1]] * (SLICE_COLUMNS - len(codes))
+    cycles = march_cycles()
+    stop = clock_rise_ns(len(cycles))
     half = va / 2
-    outputs = "bist_ce bist_we bist_a3 bist_a2 bist_a1 bist_a0 bist_din bist_t2 bist_t1 bist_t0"
-    pins = "ce_drive we_drive a3_drive a2_drive a1_drive a0_drive din_drive trim2_drive trim1_drive trim0_drive"
-    pass_digital = " ".join(f"bist_p{bit}" for bit in reversed(range(8)))
-    pass_nodes = " ".join(f"pass{bit}" for bit in reversed(range(8)))
-    cycles = 6 + codes * CYCLES_PER_CODE + 6
-    stop = edge_time(cycles)
 
+    trims = " ".join(f"t{column}_{bit}" for column in range(SLICE_COLUMNS) for bit in range(3))
+    douts = [f"dout{column}" for column in range(SLICE_COLUMNS)]
     lines = [
-        preamble(f"march c- on column_slice, codes {first_code} to {first_code + codes - 1}", env, temp,
-                 ["column_slice"], folders),
+        preamble(f"march c- on code_slice, codes {' '.join(map(str, columns))}", env, temp, ["code_slice"], folders),
+        f".param vdd={va:g}",
         supplies(va, vmax),
-        clock(va),
-        f"vrst rst_drive 0 pwl(0 0 {2 * PERIOD:g} 0 {2 * PERIOD + EDGE:g} {va:g})",
-        f"vstart start_drive 0 pwl(0 0 {3 * PERIOD:g} 0 {3 * PERIOD + EDGE:g} {va:g} "
-        f"{4 * PERIOD:g} {va:g} {4 * PERIOD + EDGE:g} 0)",
-        "",
-        "abist_in [clk rst_drive start_drive dout] [bist_clk bist_rst_n bist_start bist_dout] bist_in",
-        f".model bist_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p",
-        f"abist [bist_clk bist_rst_n bist_start bist_dout] [{outputs} bist_finished {pass_digital}] bist",
-        f'.model bist d_cosim simulation="ivlng" sim_args=["{image}" "+first_code={first_code}" "+codes={codes}"]'
-        f" delay={LOGIC_DELAY:g}",
-        f"abist_out [{outputs}] [{pins}] bist_out",
-        f"abist_flags [bist_finished {pass_digital}] [finished {pass_nodes}] bist_out",
-        f".model bist_out dac_bridge out_low=0 out_high={va:g} out_undef={half:g} t_rise={EDGE:g} t_fall={EDGE:g}",
-        "",
     ]
-    for pin in ("ce", "we", "a0", "a1", "a2", "a3", "din", "trim0", "trim1", "trim2"):
-        lines.append(f"r{pin} {pin}_drive {pin} 1k")
+    lines += access_pins(cycles, ["din"])
+    for column, code in enumerate(columns):
+        for bit in range(3):
+            lines += [f"vt{column}_{bit} t{column}_{bit} 0 {va if code >> bit & 1 else 0:g}"]
+    lines += [f"xslice clk ce we a0 a1 a2 a3 din {trims} {' '.join(douts)} va vmax vss code_slice"]
+    lines += [f"c{pin} {pin} 0 10f" for pin in douts]
+    names = [f"v({pin})" for pin in douts]
+    vectors = " ".join(names)
     lines += [
-        f"xslice {SLICE_PINS} column_slice",
-        "cdout dout 0 10f",
         "",
         ".control",
         "set num_threads=1",
-        XTRTOL,
-        "save v(finished) " + " ".join(f"v(pass{bit})" for bit in range(8)),
-        f"stop when v(finished) > {half:g}",
-        f"tran 1n {stop:g} 0 2n",
-        f"meas tran finished_at when v(finished)={half:g} rise=1",
+        f"save {vectors}",
+        f"tran 1n {stop:g}n 0 2n",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
     ]
-    lines += [f"meas tran pass{bit}_v find v(pass{bit}) when v(finished)={half:g} rise=1" for bit in range(8)]
-    lines += [".endc", ".end", ""]
-
-    log = run_ngspice("\n".join(lines), env["folder"], name)
-    if measured(log, "finished_at") is None:
-        raise BenchError(f"{name}: the self-test did not finish within {stop * 1e6:.2f} us")
+    run_ngspice("\n".join(lines), env["folder"], name)
+    time, values = read_wrdata(env["folder"] / f"{name}.txt", len(names))
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BenchError(f"{name}: time does not increase in {name}.txt")
     results = {}
-    for bit in range(codes):
-        level = measured(log, f"pass{bit}_v")
-        if level is None:
-            raise BenchError(f"{name}: pass map bit {bit} was not read")
-        results[first_code + bit] = level > half
+    for column, code in enumerate(codes):
+        bad_bits, _ = score(cycles, time * 1e9, [values[column]], half, bits=1)
+        results[code] = bad_bits == 0
     return results
 
 
@@ -293,7 +252,6 @@ def macro(env, code, with_power, folders):
         "",
         ".control",
         "set num_threads=1",
-        XTRTOL,
         f"save {vectors}",
         f"tran 0.1n {stop_ns:g}n 0 0.25n",
         f"wrdata macro.txt {vectors}",
@@ -341,17 +299,12 @@ def macro(env, code, with_power, folders):
 def main(folders=(ROOT / "circuits",)):
     env = environment()
     env["folder"].mkdir(parents=True, exist_ok=True)
-    for source in BIST_SOURCES:
-        if not source.is_file():
-            raise BenchError(f"missing {source}")
-    image = compile_bist(env["folder"])
 
-    # The search runs as four co-simulations of two codes each, side by side, because one
-    # run of all eight codes takes about 45 CPU minutes. Each run still crosses a code change.
+    # The search runs as two slices of four codes, side by side.
     with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
-        chunks = [pool.submit(march, env, image, f"search{first}", SEARCH_VA, env["vmax"], SEARCH_TEMP,
-                              first, CODES_PER_RUN, folders)
-                  for first in range(0, trim.CODES, CODES_PER_RUN)]
+        groups = [list(range(first, first + SLICE_COLUMNS)) for first in range(0, trim.CODES, SLICE_COLUMNS)]
+        chunks = [pool.submit(march, env, f"search{group[0]}", SEARCH_VA, env["vmax"], SEARCH_TEMP, group, folders)
+                  for group in groups]
         search = {}
         for chunk in chunks:
             search.update(chunk.result())
@@ -362,20 +315,13 @@ def main(folders=(ROOT / "circuits",)):
         print("no code passes the search, so nothing is chosen")
         return
 
-    # The neighbours run side by side, then the whole macro alone: one macro run takes about
-    # 3 GB, as much as four runs of the slice.
+    # the neighbours in one slice, then the whole macro: one macro run takes about 3 GB
     same_conditions = env["vdd"] == SEARCH_VA and env["temp"] == SEARCH_TEMP
     neighbours = [code for code in (chosen - 1, chosen, chosen + 1) if 0 <= code < trim.CODES]
     if same_conditions:
         results = search
     else:
-        with ThreadPoolExecutor(max_workers=len(neighbours)) as pool:
-            checks = [pool.submit(march, env, image, f"neighbour{code}", env["vdd"], env["vmax"], env["temp"],
-                                  code, 1, folders)
-                      for code in neighbours]
-            results = {}
-            for check in checks:
-                results.update(check.result())
+        results = march(env, "neighbours", env["vdd"], env["vmax"], env["temp"], neighbours, folders)
         print(f"neighbour pass map {map_text(results)} (code 0 first, codes {neighbours} run)")
     access_ns, power_uw = macro(env, chosen, env["corner"] == "tt", folders)
 
@@ -387,6 +333,8 @@ def main(folders=(ROOT / "circuits",)):
         print(f"access_ns = {access_ns:.4g}")
     if power_uw is not None:
         print(f"power_uw = {power_uw:.4g}")
+    # for the table of simulation time
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.3g}")
 
 
 if __name__ == "__main__":

@@ -1,21 +1,31 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: column, var_bank and column_slice.
+"""Types out the regular netlists: column, var_bank, column_slice and code_slice.
 
-Run from anywhere: python3 circuits/generate.py. The three .spice files it
+Run from anywhere: python3 circuits/generate.py. The four .spice files it
 writes are generated and must not be edited by hand.
 """
+import sys
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "python"))
+
+from varbank.netlist import path_between  # noqa: E402
+
+# columns of code_slice, each sensed at its own trim code
+CODE_COLUMNS = 4
 
 # wire loads at 0.2 fF/um, bitcell pitch 1.5 um along the wordline; the column's own
 # bitline wire comes from its layout's extraction
 WIRE_FF_PER_UM = 0.2
-WORDLINE_FF = WIRE_FF_PER_UM * 40.0
-# one column's share of a periphery net that runs across the array
-ACROSS_COLUMN_FF = WIRE_FF_PER_UM * COLUMNS * 1.5 / COLUMNS
+# Each drawn column carries its own 2.28 um of wordline, extracted (design note on the layout:
+# 0.74 fF of rwl and 0.82 fF of wwl), so the estimate keeps the 5 um from the driver to the array.
+WORDLINE_FF = WIRE_FF_PER_UM * 5.0
+COLUMN_WORDLINE_FF = {"rwl": 0.74, "wwl": 0.82}
+# one column's share of a periphery net that runs across the array, on the drawn 2.28 um pitch
+ACROSS_COLUMN_FF = WIRE_FF_PER_UM * 2.28
 
 # Gate load of 8 fF per um2 of gate area, 1.2 fF per um of width at L 0.15 um. A tt nfet_01v8 takes
 # 1.18 fF/um of charge over a 0 to 1.3 V gate swing, and an inverter with its output switching
@@ -77,17 +87,27 @@ def gate_area(block, port):
     return area
 
 
-def missing_columns_ff(net):
-    """Gate load of the columns that column_slice leaves out, on one of its nets."""
+def missing_columns_ff(net, missing=COLUMNS - 1):
+    """Gate load of the columns that a slice leaves out, on one of its nets."""
     block, port = COLUMN_GATES[net]
-    return (COLUMNS - 1) * gate_area(block, port) * GATE_FF_PER_UM2
+    return missing * gate_area(block, port) * GATE_FF_PER_UM2
 
 
-def load_note(net, wire_ff):
+def missing_wordline_ff(kind, missing=COLUMNS - 1):
+    """Gates and drawn wordline wire of the columns that a slice leaves out."""
+    return missing_columns_ff(kind, missing) + missing * COLUMN_WORDLINE_FF[kind]
+
+
+def load_note(net, wire_ff, missing=COLUMNS - 1):
     block, port = COLUMN_GATES[net]
     area = gate_area(block, port)
-    return (f"* {net}: {COLUMNS - 1} columns x {area:.4g} um2 of {block} gate on {port} x {GATE_FF_PER_UM2:g} fF/um2"
-            f" = {missing_columns_ff(net):.4g} fF, wire {wire_ff:.3g} fF")
+    return (f"* {net}: {missing} columns x {area:.4g} um2 of {block} gate on {port} x {GATE_FF_PER_UM2:g} fF/um2"
+            f" = {missing_columns_ff(net, missing):.4g} fF, wire {wire_ff:.3g} fF")
+
+
+def wordline_note(kind, missing=COLUMNS - 1):
+    return (load_note(kind, WORDLINE_FF, missing)
+            + f", and {missing} x {COLUMN_WORDLINE_FF[kind]:g} fF of drawn wordline")
 
 
 def wordlines(lines, extra_read_ff=0.0, extra_write_ff=0.0, notes=()):
@@ -141,8 +161,8 @@ def column_slice():
     ports = "clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax vss"
     lines = [GENERATED, "* one column of the macro with all of its periphery\n", f".subckt column_slice {ports}"]
     periphery(lines)
-    wordlines(lines, missing_columns_ff("rwl"), missing_columns_ff("wwl"),
-              [load_note("rwl", WORDLINE_FF), load_note("wwl", WORDLINE_FF)])
+    wordlines(lines, missing_wordline_ff("rwl"), missing_wordline_ff("wwl"),
+              [wordline_note("rwl"), wordline_note("wwl")])
     lines += ["", "* the one simulated column",
               "xfd0 din clkb dq0 va vss dff",
               f"xcol0 {bus('wwl', ROWS)} {bus('rwl', ROWS)} dq0 we_en pre_b sae dout va vss column"]
@@ -154,8 +174,55 @@ def column_slice():
     return "\n".join(lines) + "\n"
 
 
+def sense_enable_copy(index):
+    """The sae gate of control, copied for one more column of code_slice."""
+    text = (HERE / "control.spice").read_text()
+    rename = {"sae_raw": f"sae_raw{index}", "sae": f"sae{index}"}
+    lines = []
+    for words in path_between(text, "control", "sae_raw", "sae", side_inputs=("rd",)):
+        nets = [rename.get(net, net if net in ("rd", "va", "vss") else f"{net}{index}") for net in words[1:-1]]
+        lines.append(" ".join([f"{words[0]}{index}", *nets, words[-1]]))
+    return lines
+
+
+def code_slice():
+    count = CODE_COLUMNS
+    missing = COLUMNS - count
+    trims = " ".join(f"t{column}_{bit}" for column in range(count) for bit in range(3))
+    ports = f"clk ce we a0 a1 a2 a3 din {trims} {bus('dout', count)} va vmax vss"
+    lines = [GENERATED, f"* {count} columns of the macro with all of its periphery, each sensed at its own trim code\n",
+             f".subckt code_slice {ports}",
+             "xctl clk ce we a0 a1 a2 a3 sae_raw0 clkb pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr pre_b we_en sae0 va vss control",
+             f"xdec pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr {bus('rin', ROWS)} {bus('rinb', ROWS)} "
+             f"{bus('win', ROWS)} {bus('winb', ROWS)} va vss row_decoder"]
+    wordlines(lines, missing_wordline_ff("rwl", missing), missing_wordline_ff("wwl", missing),
+              [wordline_note("rwl", missing), wordline_note("wwl", missing)])
+    lines += ["", "* One sense delay and sae gate for each column. rd carries the other three delays and gates",
+              "* as well, about 20 fF more than in the macro, which slows wordline and sae alike."]
+    for column in range(count):
+        lines.append(f"xdelay{column} rd t{column}_0 t{column}_1 t{column}_2 sae_raw{column} va vmax vss sense_delay")
+        if column:
+            lines += sense_enable_copy(column)
+    lines += ["", "* the simulated columns"]
+    for column in range(count):
+        lines.append(f"xfd{column} din clkb dq{column} va vss dff")
+        lines.append(f"xcol{column} {bus('wwl', ROWS)} {bus('rwl', ROWS)} dq{column} we_en pre_b sae{column} "
+                     f"dout{column} va vss column")
+    span = ACROSS_COLUMN_FF * COLUMNS
+    lines += ["", "* periphery nets with the gates of the other columns, each sae with the 15 latches it has in the macro"]
+    lines += [load_note(net, span, missing) for net in ("clkb", "we_en", "pre_b")]
+    lines.append(load_note("sae", span))
+    for net in ("clkb", "we_en", "pre_b"):
+        lines.append(f"c{net.replace('_', '')} {net} vss {span + missing_columns_ff(net, missing):.2f}f")
+    for column in range(count):
+        lines.append(f"csae{column} sae{column} vss {span + missing_columns_ff('sae'):.2f}f")
+    lines.append(".ends code_slice")
+    return "\n".join(lines) + "\n"
+
+
 def main():
-    for name, text in (("column", column()), ("var_bank", var_bank()), ("column_slice", column_slice())):
+    for name, text in (("column", column()), ("var_bank", var_bank()), ("column_slice", column_slice()),
+                       ("code_slice", code_slice())):
         (HERE / f"{name}.spice").write_text(text)
 
 

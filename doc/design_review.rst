@@ -117,3 +117,60 @@ Second review
      - medium
      - trim may change only after a rising edge that has captured ce low, and must settle before the next edge that captures ce high. The self-test changes it that way.
      - the self-test's Icarus testbench (bist_failures); planted fault trim_with_ce_low, caught by bist_failures.
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches and CI log were read, and the access chain was
+probed on the whole macro at ss_cold. Each finding is listed with the fix taken
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Access at ss_cold 6.396 ns against 6 ns before layout, with about 1.2 ns in buffering and 1 ns in trim margin.
+     - high
+     - Enables and predecoder ahead of their flip-flops, phase and sae drivers sized for the array, a replica-bitline sense delay with steps of 0.12 to 0.19 ns placing code 4 about 0.8 ns after the nominal trip. Each attempt is in the design note "Access time over the limit at ss_cold".
+     - access_time at ss_cold from the trim bench, with the extracted column.
+   * - L2
+     - Sense tracking over Va: the chain on Va outran the bitline at Va 1.8 V, and no bench put mismatch of the read port and sense inverter on the sense path.
+     - high
+     - The sense delay is a replica bitline, so code steps scale with the bitline's own delay (design note "Sense delay did not follow Va"). A sense_margin bench with the real sense_delay at the code below nominal.
+     - sense_margin rows and goals at every corner with 50 samples; trim_window at fs_cold and sf_hot.
+   * - L3
+     - The address-step glitch figure left out rows 0111 and 1000 and ran at tt only.
+     - high
+     - addr_steps measures every read and write wordline outside its own row's phases, the stepped rows included.
+     - address_steps and address_step_glitch at every corner at both temperature ends; planted fault crossed_read_wordlines.
+   * - L4
+     - The design note's remedy of a three-stage phase delay inverts the delayed clock.
+     - medium
+     - The phase delay keeps an even count (six stages); the note is corrected.
+     - address_steps and address_step_glitch at every corner.
+   * - L5
+     - One-sided margins: the q = 1 lobe only, one write direction, ideal sources on the bitlines.
+     - high
+     - hold_margin also reports the q = 0 lobe; write_margin writes both directions through the write driver. The locked rows keep their side, project rows and goals hold the other, and both writes at fs_cold.
+     - hold_margin and write_margin rows and goals, 50 samples.
+   * - L6
+     - CI took 79 minutes before the extracted column.
+     - high
+     - The trim search runs four codes in one slice (code_slice) with the self-test's sequence, and the whole-macro distinct words run at tt only (design note "Whole-macro bench past its time limit").
+     - CI time on a clean clone, in the README with the CPU table.
+   * - L7
+     - column_slice's loads for its 15 missing columns were placeholders.
+     - medium
+     - The generator computes them from the gate area of each missing column's devices and the drawn pitch, with the arithmetic in the netlist.
+     - trim_window and access_time at every corner.
+   * - L8
+     - dout_hold_across_writes sampled dout once a write cycle.
+     - low
+     - Every crossing of Va/2 on dout outside a read's own output change counts.
+     - dout_hold_across_writes; a test with a glitch that recovers within a write cycle.

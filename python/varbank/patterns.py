@@ -123,3 +123,25 @@ def phase_windows(cycles, we, row, allowance_ns):
     return [(clock_rise_ns(index), clock_rise_ns(index) + PERIOD_NS / 2 + allowance_ns)
             for index, cycle in enumerate(cycles)
             if cycle.ce and cycle.we == we and cycle.address == row]
+
+
+# March C- elements as the self-test runs them (rtl/march_bist.sv): direction, then the
+# operations at each address, as (write, value)
+MARCH_C_MINUS = (
+    (+1, ((True, 0),)),
+    (+1, ((False, 0), (True, 1))),
+    (+1, ((False, 1), (True, 0))),
+    (-1, ((False, 0), (True, 1))),
+    (-1, ((False, 1), (True, 0))),
+    (+1, ((False, 0),)),
+)
+
+
+def march_cycles():
+    """Idle cycles, then March C- on one bit of every word, one operation a cycle."""
+    cycles = [Cycle(0, 0, 0, 0)] * IDLE_CYCLES
+    for direction, operations in MARCH_C_MINUS:
+        addresses = range(WORDS) if direction > 0 else range(WORDS - 1, -1, -1)
+        for address in addresses:
+            cycles += [Cycle(1, int(write), address, value) for write, value in operations]
+    return cycles

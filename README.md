@@ -90,8 +90,8 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | Tool | Used for |
 |---|---|
 | signoff | sign-off of every bench and row |
-| ngspice 45 with the ivlng code model | every circuit bench, and d_cosim of the self-test |
-| Icarus Verilog | the self-test's testbench and its co-simulation |
+| ngspice 45 | every circuit bench |
+| Icarus Verilog | the self-test's testbench, and the test that the trim bench runs its sequence |
 | Magic | the column layout, built from its Tcl script |
 | Python 3 with numpy and pytest | measurements, trim procedure, generators, tests |
 
