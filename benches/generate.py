@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Types out the generated benches: macro_rw.sp, addr_steps.sp and cross_rw.sp."""
+"""Types out the generated benches: macro_rw.sp, addr_steps.sp, cross_rw.sp and column_rw.sp."""
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
+from varbank.column import ROWS as COLUMN_ROWS, column_pins, column_rw_cycles  # noqa: E402
 from varbank.patterns import (BITS, NOMINAL_CODE, address_step_cycles, clock_rise_ns, cross_rw_cycles,  # noqa: E402
                               macro_rw_cycles, stop_ns)
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
@@ -37,7 +38,7 @@ def ending(stop, saved, data_file):
 def whole_macro(title, cycles):
     din = [f"din{bit}" for bit in range(BITS)]
     dout = [f"dout{bit}" for bit in range(BITS)]
-    lines = [title, *includes(("control", "row_decoder", "column", "var_bank")), GENERATED, ""]
+    lines = [title, *includes(("control", "row_decoder", "var_bank")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, din) + trim_pins(NOMINAL_CODE)
     lines += ["", f"xdut clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax 0 var_bank", ""]
     lines += [f"c{name} {name} 0 10f" for name in dout]
@@ -61,7 +62,7 @@ def cross_rw():
 def addr_steps():
     cycles = address_step_cycles()
     lines = ["column_slice address steps 0111 to 1000 and back",
-             *includes(("control", "row_decoder", "column", "column_slice")), GENERATED, ""]
+             *includes(("control", "row_decoder", "column_slice")), GENERATED, ""]
     lines += supplies() + access_pins(cycles, ["din"]) + trim_pins(NOMINAL_CODE)
     lines += ["", "xdut clk ce we a0 a1 a2 a3 din trim0 trim1 trim2 dout va vmax 0 column_slice", "cdout dout 0 10f"]
     wordlines = " ".join(f"v(xdut.{kind}{row})" for row in range(ROWS) for kind in ("rwl", "wwl"))
@@ -69,7 +70,19 @@ def addr_steps():
     return "\n".join(lines + ending(stop_ns(cycles), saved, "addr_steps.txt")) + "\n"
 
 
+def column_rw():
+    cycles = column_rw_cycles()
+    ports = " ".join(f"{kind}{row}" for kind in ("wwl", "rwl") for row in range(COLUMN_ROWS))
+    lines = ["column rows 0 and 15 written and read back with every other row opposite", GENERATED, "",
+             "vva va 0 {vdd}", "vvm vmax 0 {vmax}", "",
+             "* wordlines from vmax through 300 ohm, control pins through 1 kohm, 100 ps edges"]
+    lines += column_pins(cycles)
+    lines += ["", f"xdut {ports} d we_en pre_b sae q va 0 column", "cq q 0 10f"]
+    return "\n".join(lines + ending(clock_rise_ns(len(cycles)), "v(va) v(q)", "column_rw.txt")) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "macro_rw.sp").write_text(macro_rw())
     (HERE / "addr_steps.sp").write_text(addr_steps())
     (HERE / "cross_rw.sp").write_text(cross_rw())
+    (HERE / "column_rw.sp").write_text(column_rw())
