@@ -98,7 +98,7 @@ def cross_rw_cycles():
     return cycles
 
 
-# A wordline is below 1 mV 2.4 ns after the falling clock edge at ss_cold (-40 C). Its phase is given
+# A wordline is below 1 mV 2.5 ns after the falling clock edge at ss_cold (-40 C). Its phase is given
 # 4 ns, which still ends 6 ns before the next rising edge, where a stale row would fire.
 WORDLINE_FALL_NS = 4.0
 
