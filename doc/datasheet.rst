@@ -101,7 +101,7 @@ Sense timing
 ------------
 
 Each column senses its RBL with a skewed inverter whose static trip lies at
-0.45 to 0.65 of Va over the corners, with a sigma of about 7 mV between
+0.45 to 0.66 of Va over the corners, with a sigma of about 7.5 mV between
 samples. The sense enable comes from a replica read wordline and a replica
 bitline in the sense-delay block, is gated by the read phase, and clocks the
 latches of all 16 columns at once. The nominal code less one is the earliest
@@ -119,15 +119,15 @@ sense edge that the trim window must pass, so both margins are taken there.
      - 1-read (the selected cell does not conduct): the floating RBL above the
        sense trip when sae reaches half Va
 
-The sense_margin bench reads one column whose 15 unselected cells store 0, so
-that their read ports leak onto the RBL. The read phase, the selected row gate,
-the wordline driver, the sense delay at code 3 and the sae gate are those of
-the macro, with the loads of the other 15 columns. Both reads run in one
-transient on the same mismatch sample. The trip is that sample's own, from a
-DC sweep of the same column's RBL. In the 0-read the RBL falls from Va to 0 in
-about 0.3 ns, faster than the inverter follows, so the level at which its
-output crosses half Va (0.05 to 0.48 V) is not a usable trip. Both margins
-must stay above zero at the mean less 5 sigma at every corner.
+The sense_margin bench reads the extracted column with its 15 unselected cells
+storing 0, so that their read ports leak onto the RBL. The read phase, the
+selected row gate, the wordline driver, the sense delay at code 3 and the sae
+gate are those of the macro, with the loads of the other 15 columns. Both reads
+run in one transient on the same mismatch sample. The trip is that sample's
+own, from a DC sweep of the same column's RBL. In the 0-read the RBL falls
+faster than the inverter follows, so the level at which its output crosses
+half Va (0.10 to 0.64 V) lies well below the trip and is not used. Both
+margins must stay above zero at the mean less 5 sigma at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -140,49 +140,44 @@ must stay above zero at the mean less 5 sigma at every corner.
      - Sigma
      - Mean less 5 sigma
    * - tt
-     - 0.858 ns
-     - 38.7 ps
-     - 0.665 ns
-     - 600 mV
-     - 7.6 mV
-     - 562 mV
-   * - ss_cold
-     - 0.979 ns
-     - 46.3 ps
-     - 0.748 ns
-     - 671 mV
-     - 7.5 mV
+     - 0.840 ns
+     - 40.9 ps
+     - 0.635 ns
      - 634 mV
+     - 7.5 mV
+     - 596 mV
+   * - ss_cold
+     - 0.943 ns
+     - 51.4 ps
+     - 0.686 ns
+     - 705 mV
+     - 7.7 mV
+     - 666 mV
    * - ff_hot
-     - 0.829 ns
-     - 30.3 ps
-     - 0.677 ns
-     - 451 mV
-     - 6.7 mV
-     - 417 mV
+     - 0.818 ns
+     - 31.3 ps
+     - 0.662 ns
+     - 476 mV
+     - 7.4 mV
+     - 439 mV
    * - fs_cold
-     - 0.751 ns
-     - 26.7 ps
-     - 0.618 ns
-     - 807 mV
+     - 0.725 ns
+     - 29.8 ps
+     - 0.576 ns
+     - 838 mV
      - 7.8 mV
-     - 769 mV
+     - 799 mV
    * - sf_hot
-     - 0.713 ns
-     - 16.9 ps
-     - 0.629 ns
-     - 717 mV
-     - 7.6 mV
-     - 679 mV
+     - 0.691 ns
+     - 18.6 ps
+     - 0.599 ns
+     - 742 mV
+     - 7.7 mV
+     - 704 mV
 
 The figures come from `signoff sim signoff/var_bank.toml sense_margin
 --corner C --samples 50` at each corner C on 2026-12-24, 50 fixed-seed
-samples on the schematic, with the circuits of commit 5e70dfe. The schematic
-column carries no RBL wire until its layout is extracted. An estimate of
-8.64 fF (43 um at 0.2 fF/um) placed on the RBL shortens the sense margin by 37
-to 50 ps and lengthens the droop margin by 5 to 11 mV (the same command with
---samples 10 at tt, fs_cold and sf_hot, the capacitor added by hand to the
-deck and not committed).
+samples with the column extracted (capacitance only), on commit 6f3ebad.
 
 Results
 -------

@@ -3,9 +3,10 @@ Sense trip taken during a fast bitline fall
 
 The first sense_margin deck took each sample's trip as the RBL level at which
 the sense inverter's output crossed half Va during the 0-read. The selected
-cell discharges the RBL from Va to 0 in about 0.3 ns, faster than the inverter
-follows, so that level was 0.05 to 0.48 V against a static trip of 0.58 to
-1.09 V. The droop margin measured against it was 0.5 to 0.65 V too large.
+cell discharges the RBL faster than the inverter follows, so that level was
+0.05 to 0.48 V on the schematic column and 0.10 to 0.64 V on the extracted
+one, against a static trip of 0.58 to 1.10 V. The droop margin measured
+against it was about 0.5 V too large.
 
 Fix: the deck sweeps the column's own RBL in DC before the transient, through
 a resistor of 1 ohm that is set to 1e15 ohm for the transient, so the trip is
