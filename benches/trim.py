@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from varbank import trim, waveform  # noqa: E402
 from varbank.measure import read_wrdata  # noqa: E402
-from varbank.patterns import BITS, PERIOD_NS, Cycle, clock_rise_ns, march_cycles  # noqa: E402
+from varbank.patterns import BITS, NOMINAL_CODE, PERIOD_NS, Cycle, clock_rise_ns, march_cycles  # noqa: E402
 from varbank.readback import score  # noqa: E402
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
@@ -21,6 +21,7 @@ SEARCH_TEMP = 125.0
 PERIOD = PERIOD_NS * 1e-9
 
 SLICE_COLUMNS = 4
+NEIGHBOUR_COLUMNS = 3
 SEARCH_RUNS = 2
 
 
@@ -152,23 +153,25 @@ def measured(log, name):
 
 
 def march(env, name, va, vmax, temp, codes, folders):
-    """March C- on code_slice, one column at each code; pass flags by code.
+    """March C- on code_slice or code_slice3, one column at each code; pass flags by code.
 
     Every column runs the self-test's sequence at once and is scored on its own dout, so one
     transient covers up to four codes while the periphery is simulated once.
     """
     if not 1 <= len(codes) <= SLICE_COLUMNS:
         raise BenchError(f"{name}: {len(codes)} codes for a slice of {SLICE_COLUMNS} columns")
-    # a slice with fewer codes than columns repeats the last code on the spare columns
-    columns = list(codes) + [codes[-1]] * (SLICE_COLUMNS - len(codes))
+    # three codes or fewer run on the three-column slice, a spare column repeating the last code
+    count = SLICE_COLUMNS if len(codes) > NEIGHBOUR_COLUMNS else NEIGHBOUR_COLUMNS
+    block = "code_slice" if count == SLICE_COLUMNS else "code_slice3"
+    columns = list(codes) + [codes[-1]] * (count - len(codes))
     cycles = march_cycles()
     stop = clock_rise_ns(len(cycles))
     half = va / 2
 
-    trims = " ".join(f"t{column}_{bit}" for column in range(SLICE_COLUMNS) for bit in range(3))
-    douts = [f"dout{column}" for column in range(SLICE_COLUMNS)]
+    trims = " ".join(f"t{column}_{bit}" for column in range(count) for bit in range(3))
+    douts = [f"dout{column}" for column in range(count)]
     lines = [
-        preamble(f"march c- on code_slice, codes {' '.join(map(str, columns))}", env, temp, ["code_slice"], folders),
+        preamble(f"march c- on {block}, codes {' '.join(map(str, columns))}", env, temp, [block], folders),
         f".param vdd={va:g}",
         supplies(va, vmax),
     ]
@@ -176,7 +179,7 @@ def march(env, name, va, vmax, temp, codes, folders):
     for column, code in enumerate(columns):
         for bit in range(3):
             lines += [f"vt{column}_{bit} t{column}_{bit} 0 {va if code >> bit & 1 else 0:g}"]
-    lines += [f"xslice clk ce we a0 a1 a2 a3 din {trims} {' '.join(douts)} va vmax vss code_slice"]
+    lines += [f"xslice clk ce we a0 a1 a2 a3 din {trims} {' '.join(douts)} va vmax vss {block}"]
     lines += [f"c{pin} {pin} 0 10f" for pin in douts]
     names = [f"v({pin})" for pin in douts]
     vectors = " ".join(names)
@@ -296,18 +299,30 @@ def macro(env, code, with_power, folders):
     return access_ns, power_uw
 
 
+def neighbours_of(code):
+    return [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < trim.CODES]
+
+
 def main(folders=(ROOT / "circuits",)):
     env = environment()
     env["folder"].mkdir(parents=True, exist_ok=True)
 
-    # The search runs as two slices of four codes, side by side.
-    with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
+    # The search runs as two slices of four codes, side by side. Where the corner's own conditions
+    # differ from the search's, the neighbours of the nominal code run beside them, and again after
+    # the search only if it chooses another code.
+    same_conditions = env["vdd"] == SEARCH_VA and env["temp"] == SEARCH_TEMP
+    guess = neighbours_of(NOMINAL_CODE)
+    with ThreadPoolExecutor(max_workers=SEARCH_RUNS + 1) as pool:
         groups = [list(range(first, first + SLICE_COLUMNS)) for first in range(0, trim.CODES, SLICE_COLUMNS)]
         chunks = [pool.submit(march, env, f"search{group[0]}", SEARCH_VA, env["vmax"], SEARCH_TEMP, group, folders)
                   for group in groups]
+        early = None
+        if not same_conditions:
+            early = pool.submit(march, env, "neighbours", env["vdd"], env["vmax"], env["temp"], guess, folders)
         search = {}
         for chunk in chunks:
             search.update(chunk.result())
+        guessed = early.result() if early else None
     print(f"search pass map {map_text(search)} (code 0 first)")
     pass_map = [search[code] for code in range(trim.CODES)]
     chosen = trim.choose_code(pass_map)
@@ -315,13 +330,15 @@ def main(folders=(ROOT / "circuits",)):
         print("no code passes the search, so nothing is chosen")
         return
 
-    # the neighbours in one slice, then the whole macro: one macro run takes about 3 GB
-    same_conditions = env["vdd"] == SEARCH_VA and env["temp"] == SEARCH_TEMP
-    neighbours = [code for code in (chosen - 1, chosen, chosen + 1) if 0 <= code < trim.CODES]
+    # then the whole macro alone: one macro run takes about 3 GB
+    neighbours = neighbours_of(chosen)
     if same_conditions:
         results = search
     else:
-        results = march(env, "neighbours", env["vdd"], env["vmax"], env["temp"], neighbours, folders)
+        if neighbours == guess:
+            results = guessed
+        else:
+            results = march(env, "neighbours_chosen", env["vdd"], env["vmax"], env["temp"], neighbours, folders)
         print(f"neighbour pass map {map_text(results)} (code 0 first, codes {neighbours} run)")
     access_ns, power_uw = macro(env, chosen, env["corner"] == "tt", folders)
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: column, var_bank, column_slice and code_slice.
+"""Types out the regular netlists: column, var_bank, column_slice, code_slice and code_slice3.
 
-Run from anywhere: python3 circuits/generate.py. The four .spice files it
+Run from anywhere: python3 circuits/generate.py. The five .spice files it
 writes are generated and must not be edited by hand.
 """
 import sys
@@ -14,8 +14,9 @@ sys.path.insert(0, str(HERE.parent / "python"))
 
 from varbank.netlist import path_between  # noqa: E402
 
-# columns of code_slice, each sensed at its own trim code
+# columns of code_slice, each sensed at its own trim code, and of code_slice3 for a code and its neighbours
 CODE_COLUMNS = 4
+NEIGHBOUR_COLUMNS = 3
 
 # wire loads at 0.2 fF/um, bitcell pitch 1.5 um along the wordline; the column's own
 # bitline wire comes from its layout's extraction
@@ -185,20 +186,19 @@ def sense_enable_copy(index):
     return lines
 
 
-def code_slice():
-    count = CODE_COLUMNS
+def code_slice(count=CODE_COLUMNS, name="code_slice"):
     missing = COLUMNS - count
     trims = " ".join(f"t{column}_{bit}" for column in range(count) for bit in range(3))
     ports = f"clk ce we a0 a1 a2 a3 din {trims} {bus('dout', count)} va vmax vss"
     lines = [GENERATED, f"* {count} columns of the macro with all of its periphery, each sensed at its own trim code\n",
-             f".subckt code_slice {ports}",
+             f".subckt {name} {ports}",
              "xctl clk ce we a0 a1 a2 a3 sae_raw0 clkb pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr pre_b we_en sae0 va vss control",
              f"xdec pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr {bus('rin', ROWS)} {bus('rinb', ROWS)} "
              f"{bus('win', ROWS)} {bus('winb', ROWS)} va vss row_decoder"]
     wordlines(lines, missing_wordline_ff("rwl", missing), missing_wordline_ff("wwl", missing),
               [wordline_note("rwl", missing), wordline_note("wwl", missing)])
-    lines += ["", "* One sense delay and sae gate for each column. rd carries the other three delays and gates",
-              "* as well, about 20 fF more than in the macro, which slows wordline and sae alike."]
+    lines += ["", f"* One sense delay and sae gate for each column. rd carries the other {count - 1} delays and gates",
+              f"* as well, about {7 * (count - 1)} fF more than in the macro, which slows wordline and sae alike."]
     for column in range(count):
         lines.append(f"xdelay{column} rd t{column}_0 t{column}_1 t{column}_2 sae_raw{column} va vmax vss sense_delay")
         if column:
@@ -216,13 +216,13 @@ def code_slice():
         lines.append(f"c{net.replace('_', '')} {net} vss {span + missing_columns_ff(net, missing):.2f}f")
     for column in range(count):
         lines.append(f"csae{column} sae{column} vss {span + missing_columns_ff('sae'):.2f}f")
-    lines.append(".ends code_slice")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
 def main():
     for name, text in (("column", column()), ("var_bank", var_bank()), ("column_slice", column_slice()),
-                       ("code_slice", code_slice())):
+                       ("code_slice", code_slice()), ("code_slice3", code_slice(NEIGHBOUR_COLUMNS, "code_slice3"))):
         (HERE / f"{name}.spice").write_text(text)
 
 
