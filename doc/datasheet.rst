@@ -68,12 +68,16 @@ Operating conditions
 Operation
 ---------
 
-All inputs are captured at the rising edge of clk. The read and write phases
-start from a copy of the clock delayed past the input flip-flops and the
-predecoder (1.8 ns at ss_cold), and they end at the falling edge. In a read the
-selected RWL rises to Vmax and every column's read bitline discharges where the
-cell stores 0. The sense enable fires a trimmed time after a replica read
-wordline inside the sense-delay block has risen, and each column's latch
+All inputs are captured at the rising edge of clk. The address is predecoded
+and the read and write enables are decoded ahead of their flip-flops, so the
+flip-flops drive the row gates directly. The read and write phases start from a
+copy of the clock delayed past those flip-flops by an even chain of six stages
+(rd 2.19 ns after clk at ss_cold, 0.41 ns after the slowest predecoded line),
+and they end at the falling edge. In a read the selected RWL rises to Vmax and
+every column's read bitline discharges where the cell stores 0. The sense
+enable fires when a replica bitline inside the sense-delay block, discharged
+by two read ports from a replica read wordline, reaches a copy of the sense
+trip, and the trim code adds capacitance to that replica. Each column's latch
 captures its sense inverter at that edge. In a write the write drivers hold din
 on the write bitlines and the selected WWL rises to Vmax. When clk falls the
 wordlines fall and the read bitlines are precharged to Va. dout changes only in
