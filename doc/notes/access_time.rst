@@ -51,5 +51,7 @@ Attempts
        code 4 stays the nominal code. sae at code 4 falls about 0.8 ns after the
        nominal trip at every corner.
      - 4.68 ns for a 0-read and 4.84 ns for a 1-read at code 4 (column_slice
-       with the extracted column, probe deck, 2026-12-24); the trim bench's
-       figure on the whole macro is in the README
+       with the extracted column, probe deck, 2026-12-24). The trim bench on
+       the whole macro with 16 extracted columns: window [1, 7], code 4,
+       5.54 ns (`signoff sim signoff/var_bank.toml trim --corner ss_cold`,
+       commit 75258cf, 2026-12-24)

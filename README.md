@@ -25,39 +25,36 @@ self-test and a short Python procedure choose.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no
-layout is drawn yet). Unless the table says otherwise, the run that made it is
-the run of `.ci/run` on a clean clone of commit 02610eb, started
-2026-12-24 05:14 UTC, which ended SIGNOFF OPEN after 79 minutes.
+The column is drawn (layout/column.tcl) and every bench that holds it simulates
+its extraction, capacitance only. The figures below come from single runs on
+2026-12-24 at commit 75258cf or earlier commits with the same circuits, not
+from one complete run of `.ci/run`: that run was stopped after its first eleven
+whole-macro runs, because it would have taken over 100 minutes (design note
+"CI past its budget with the extracted column"). Rows not listed here were last
+met in the CI run of commit 02610eb on the schematic, or are pending.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| function_typical: bits not read back (768 compared) | 0 | 0 | tt, 27 C |
-| function_corners: bits not read back | 0 | 0 in each run | every corner at -40 C and 125 C |
-| dout_hold_across_writes (project): dout bits moving in a write | 0 | 0 in each run | every corner at -40 C and 125 C |
-| standby_leakage: current from Va and Vmax, clock stopped | reported | 5.42 uA, 0.984 uA, 28.5 uA, 26.4 uA, 2.78 uA | tt, ss_cold, ff_hot, fs_cold, sf_hot at 125 C |
-| trim_window: chosen code and neighbours failing | 0 | 0 at each corner | every corner |
-| chosen code, search window | | 4, [1, 7] | every corner |
-| access_time: clk to dout after trim | at most 6 ns | 6.396 ns (missed, pending) | ss_cold |
-| access time at the other corners | | 4.459 ns, 3.184 ns, 1.94 ns, 2.199 ns | tt, ff_hot, fs_cold, sf_hot |
-| power: write and read at 50 MHz | at most 400 uW | 124.3 uW | tt |
-| write margin, mean less 5 sigma | at least 0.2 V | 0.655 V (0.821 V, sigma 33.3 mV) | ss_cold, 50 samples |
-| hold margin, mean less 5 sigma | at least 0.15 V | 0.430 V (0.507 V, sigma 15.4 mV) | ff_hot, 50 samples |
-| read current over 15-port leakage at 5 sigma | at least 20 | 33,300 (77.1 uA over 2.31 nA) | ff_hot, 50 samples |
-| model Vmin and model access error | 1.2 V, 10% | not built (pending) | |
-| bist_failures, bist_unknown_outputs | 0, 0 | 0, 0 | Icarus |
-| self-test flow slack and violations | | not built (pending) | |
-| address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.341 mV | tt, 27 C |
-| floating_rbl_margin (project): 1-read above the trip at sae | at least 100 mV | 622 mV | tt |
+| Row | Limit | Figure | Where | Column | Run |
+|---|---|---|---|---|---|
+| column_function: bits not read back (4 compared a run) | 0 | 0 in each run | every corner at -40 C and 125 C | extracted | `signoff run signoff/column.toml`, SIGNOFF PASS |
+| DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 165 devices match | column | drawn | same |
+| function_corners: bits not read back (512 compared) | 0 | 0 in each finished run | tt, ss_cold and ff_hot at -40 C and 125 C, fs_cold at 125 C | extracted | the stopped `.ci/run` of 75258cf |
+| standby_leakage at 125 C | reported | 5.62 uA, 1.03 uA, 29.3 uA, 27.5 uA | tt, ss_cold, ff_hot, fs_cold | extracted | same |
+| dout_hold_across_writes (project): crossings outside reads | 0 | 0 in each finished run | as function_corners | extracted | same |
+| trim_window: chosen code and neighbours failing | 0 | 0; window [1, 7], code 4 | ss_cold | extracted | `signoff sim ... trim --corner ss_cold` |
+| access_time: clk to dout after trim | at most 6 ns | 5.54 ns (6.396 ns before this issue) | ss_cold | extracted | same |
+| function_distinct_words (project) | 0 bits | 0 | tt | extracted | `signoff sim ... macro_words --corner tt` |
+| sense margin at code 3, mean less 5 sigma (project) | above 0 | 0.576 to 0.686 ns | every corner, 50 samples | extracted | `signoff sim ... sense_margin --samples 50` |
+| droop margin at code 3, mean less 5 sigma (project) | above 0 | 439 to 799 mV | every corner, 50 samples | extracted | same |
+| write margin of a 0 and of a 1, mean less 5 sigma | at least 0.2 V | 0.643 V, 0.636 V | ss_cold, 50 samples | schematic cell | `signoff sim ... write_margin --samples 50` |
+| write margins at fs_cold, mean less 5 sigma (project) | at least 0.15 V | 0.353 V, 0.345 V | fs_cold, 50 samples | schematic cell | same |
+| hold margin, q = 1 and q = 0 lobes, mean less 5 sigma | at least 0.15 V | 0.431 V, 0.433 V | ff_hot, 50 samples | schematic cell | `signoff sim ... hold_margin --samples 50` |
+| crossings (project): bits not read back | 0 | 0, 0, 0 | fs at -40 C, Va 1.3 V, Vmax 1.89 V; ss at 125 C; ff at -40 C, Va 1.8 V | extracted | `signoff sim ... cross_rw` |
+| address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.42 to 1.42 mV | every corner at -40 C and 125 C | schematic; extracted at ss_cold, ff_hot and fs_cold (0 bits, up to 1.36 mV) | `signoff sim ... addr_steps` |
+| power, read current ratio, bist rows | | last met in the CI run of 02610eb | | schematic | |
+| model Vmin, model access error, self-test flow | | not built (pending) | | | |
 
 Access time is taken with din at 0 in the read cycles, since din switching at
 a read's edge lengthens the read (datasheet, section Operation).
-
-The write margin at fs_cold, with Va above Vmax, was run once outside CI with
-50 samples (`signoff sim` of the write_margin bench at fs_cold, 2026-12-23):
-0.566 V mean, 33.3 mV sigma, 0.400 V at 5 sigma. Crossings that no corner holds
-(the level shifter at fs with Va 1.3 V and Vmax 1.89 V, every block at ss and
-125 C and at ff and -40 C) have not been run yet.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`,
 which CI prints.
