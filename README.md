@@ -28,8 +28,8 @@ self-test and a short Python procedure choose.
 The column is drawn (layout/column.tcl) and every bench that holds it simulates
 its extraction, capacitance only. The figures below come from single runs on
 2026-12-24 at commit 75258cf or earlier commits with the same circuits, not
-from one complete run of `.ci/run`: that run was stopped after its first eleven
-whole-macro runs, because it would have taken over 100 minutes (design note
+from one complete run of `.ci/run`: that run was stopped after 98 minutes, with
+nine of its eleven whole-macro runs finished and its trim benches still running, because it would have taken over 100 minutes (design note
 "CI past its budget with the extracted column"). Rows not listed here were last
 met in the CI run of commit 02610eb on the schematic, or are pending.
 
@@ -37,8 +37,8 @@ met in the CI run of commit 02610eb on the schematic, or are pending.
 |---|---|---|---|---|---|
 | column_function: bits not read back (4 compared a run) | 0 | 0 in each run | every corner at -40 C and 125 C | extracted | `signoff run signoff/column.toml`, SIGNOFF PASS |
 | DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 165 devices match | column | drawn | same |
-| function_corners: bits not read back (512 compared) | 0 | 0 in each finished run | tt, ss_cold and ff_hot at -40 C and 125 C, fs_cold at 125 C | extracted | the stopped `.ci/run` of 75258cf |
-| standby_leakage at 125 C | reported | 5.62 uA, 1.03 uA, 29.3 uA, 27.5 uA | tt, ss_cold, ff_hot, fs_cold | extracted | same |
+| function_corners: bits not read back (512 compared) | 0 | 0 in each finished run | tt, ss_cold, ff_hot and fs_cold at -40 C and 125 C; sf_hot not finished when the run was stopped | extracted | the stopped `.ci/run` of 75258cf |
+| standby_leakage at 125 C | reported | 5.62 uA, 1.03 uA, 29.3 uA, 27.5 uA; sf_hot not finished | tt, ss_cold, ff_hot, fs_cold | extracted | same |
 | dout_hold_across_writes (project): crossings outside reads | 0 | 0 in each finished run | as function_corners | extracted | same |
 | trim_window: chosen code and neighbours failing | 0 | 0; window [1, 7], code 4 | ss_cold | extracted | `signoff sim ... trim --corner ss_cold` |
 | access_time: clk to dout after trim | at most 6 ns | 5.54 ns (6.396 ns before this issue) | ss_cold | extracted | same |
