@@ -28,7 +28,7 @@ self-test and a short Python procedure choose.
 The column is drawn (layout/column.tcl) and every bench that holds it simulates
 its extraction, capacitance only. The figures below come from single runs on
 2026-12-24 at commit 75258cf or earlier commits with the same circuits, not
-from one complete run of `.ci/run`: that run was stopped after 98 minutes, with
+from one complete run of `.ci/run`: that run was stopped after 97 minutes, with
 nine of its eleven whole-macro runs finished and its trim benches still running, because it would have taken over 100 minutes (design note
 "CI past its budget with the extracted column"). Rows not listed here were last
 met in the CI run of commit 02610eb on the schematic, or are pending.
