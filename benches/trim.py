@@ -142,14 +142,16 @@ def run_ngspice(deck_text, folder, name):
     return text
 
 
-def measured(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        return None
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise BenchError(f"unreadable measurement {name} = {found[-1]}") from None
+def transient(env, name, lines, names, tran):
+    """Saves names over the transient, runs the deck and returns time and one array a name."""
+    vectors = " ".join(names)
+    lines = lines + ["", ".control", "set num_threads=1", f"save {vectors}", tran,
+                     f"wrdata {name}.txt {vectors}", ".endc", ".end", ""]
+    run_ngspice("\n".join(lines), env["folder"], name)
+    time, values = read_wrdata(env["folder"] / f"{name}.txt", len(names))
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BenchError(f"{name}: time does not increase in {name}.txt")
+    return time, values
 
 
 def march(env, name, va, vmax, temp, codes, folders):
@@ -181,23 +183,7 @@ def march(env, name, va, vmax, temp, codes, folders):
             lines += [f"vt{column}_{bit} t{column}_{bit} 0 {va if code >> bit & 1 else 0:g}"]
     lines += [f"xslice clk ce we a0 a1 a2 a3 din {trims} {' '.join(douts)} va vmax vss {block}"]
     lines += [f"c{pin} {pin} 0 10f" for pin in douts]
-    names = [f"v({pin})" for pin in douts]
-    vectors = " ".join(names)
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        f"save {vectors}",
-        f"tran 1n {stop:g}n 0 2n",
-        f"wrdata {name}.txt {vectors}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    run_ngspice("\n".join(lines), env["folder"], name)
-    time, values = read_wrdata(env["folder"] / f"{name}.txt", len(names))
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BenchError(f"{name}: time does not increase in {name}.txt")
+    time, values = transient(env, name, lines, [f"v({pin})" for pin in douts], f"tran 1n {stop:g}n 0 2n")
     results = {}
     for column, code in enumerate(codes):
         bad_bits, _ = score(cycles, time * 1e9, [values[column]], half, bits=1)
@@ -250,22 +236,7 @@ def macro(env, code, with_power, folders):
     ]
     lines += [f"c{pin} {pin} 0 10f" for pin in dout]
     names = ["v(clk)"] + [f"v({pin})" for pin in dout] + ["i(vva)", "i(vvmax)"]
-    vectors = " ".join(names)
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        f"save {vectors}",
-        f"tran 0.1n {stop_ns:g}n 0 0.25n",
-        f"wrdata macro.txt {vectors}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    run_ngspice("\n".join(lines), env["folder"], "macro")
-    time, values = read_wrdata(env["folder"] / "macro.txt", len(names))
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BenchError("macro: time does not increase in macro.txt")
+    time, values = transient(env, "macro", lines, names, f"tran 0.1n {stop_ns:g}n 0 0.25n")
     columns = dict(zip(names, values))
     traces = [columns[f"v({pin})"] for pin in dout]
     half = va / 2
