@@ -125,21 +125,20 @@ def wordlines(lines, extra_read_ff=0.0, extra_write_ff=0.0, notes=()):
         lines.append(f"cwwl{row} wwl{row} vss {WORDLINE_FF + extra_write_ff:.2f}f")
 
 
-def periphery(lines):
+def periphery(lines, sae_raw="sae_raw", sae="sae", trims="trim0 trim1 trim2", delay="xdelay"):
     lines += [
-        "xctl clk ce we a0 a1 a2 a3 sae_raw clkb pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr pre_b we_en sae va vss control",
+        f"xctl clk ce we a0 a1 a2 a3 {sae_raw} clkb pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr pre_b we_en {sae} va vss control",
         f"xdec pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr {bus('rin', ROWS)} {bus('rinb', ROWS)} "
         f"{bus('win', ROWS)} {bus('winb', ROWS)} va vss row_decoder",
-        "xdelay rd trim0 trim1 trim2 sae_raw va vmax vss sense_delay",
+        f"{delay} rd {trims} {sae_raw} va vmax vss sense_delay",
     ]
 
 
-def periphery_loads(extra=None):
+def periphery_loads(extra=None, nets=("clkb", "we_en", "pre_b", "sae")):
     """Wire across all 16 columns on each periphery net, plus the gate loads in extra."""
     extra = extra or {}
     span = ACROSS_COLUMN_FF * COLUMNS
-    return [f"c{net.replace('_', '')} {net} vss {span + extra.get(net, 0.0):.2f}f"
-            for net in ("clkb", "we_en", "pre_b", "sae")]
+    return [f"c{net.replace('_', '')} {net} vss {span + extra.get(net, 0.0):.2f}f" for net in nets]
 
 
 def var_bank():
@@ -191,18 +190,15 @@ def code_slice(count=CODE_COLUMNS, name="code_slice"):
     trims = " ".join(f"t{column}_{bit}" for column in range(count) for bit in range(3))
     ports = f"clk ce we a0 a1 a2 a3 din {trims} {bus('dout', count)} va vmax vss"
     lines = [GENERATED, f"* {count} columns of the macro with all of its periphery, each sensed at its own trim code\n",
-             f".subckt {name} {ports}",
-             "xctl clk ce we a0 a1 a2 a3 sae_raw0 clkb pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr pre_b we_en sae0 va vss control",
-             f"xdec pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr {bus('rin', ROWS)} {bus('rinb', ROWS)} "
-             f"{bus('win', ROWS)} {bus('winb', ROWS)} va vss row_decoder"]
+             f".subckt {name} {ports}"]
+    periphery(lines, "sae_raw0", "sae0", "t0_0 t0_1 t0_2", "xdelay0")
     wordlines(lines, missing_wordline_ff("rwl", missing), missing_wordline_ff("wwl", missing),
               [wordline_note("rwl", missing), wordline_note("wwl", missing)])
     lines += ["", f"* One sense delay and sae gate for each column. rd carries the other {count - 1} delays and gates",
               f"* as well, about {7 * (count - 1)} fF more than in the macro, which slows wordline and sae alike."]
-    for column in range(count):
+    for column in range(1, count):
         lines.append(f"xdelay{column} rd t{column}_0 t{column}_1 t{column}_2 sae_raw{column} va vmax vss sense_delay")
-        if column:
-            lines += sense_enable_copy(column)
+        lines += sense_enable_copy(column)
     lines += ["", "* the simulated columns"]
     for column in range(count):
         lines.append(f"xfd{column} din clkb dq{column} va vss dff")
@@ -212,10 +208,10 @@ def code_slice(count=CODE_COLUMNS, name="code_slice"):
     lines += ["", "* periphery nets with the gates of the other columns, each sae with the 15 latches it has in the macro"]
     lines += [load_note(net, span, missing) for net in ("clkb", "we_en", "pre_b")]
     lines.append(load_note("sae", span))
-    for net in ("clkb", "we_en", "pre_b"):
-        lines.append(f"c{net.replace('_', '')} {net} vss {span + missing_columns_ff(net, missing):.2f}f")
-    for column in range(count):
-        lines.append(f"csae{column} sae{column} vss {span + missing_columns_ff('sae'):.2f}f")
+    shared = ("clkb", "we_en", "pre_b")
+    lines += periphery_loads({net: missing_columns_ff(net, missing) for net in shared}, shared)
+    lines += periphery_loads({f"sae{column}": missing_columns_ff("sae") for column in range(count)},
+                             [f"sae{column}" for column in range(count)])
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
