@@ -34,16 +34,21 @@ def supplies():
     return ["vva va 0 {vdd}", "vvm vmax 0 {vmax}", "", "* pins through 1 kohm with 100 ps edges"]
 
 
-def ending(stop, saved, data_file):
+def ending(stop, saved, data_file, ceiling_ns=None):
+    """The transient and its saved nodes. Without a ceiling the step is 0.5 ns at most."""
+    ceiling = f" 0 {ceiling_ns:g}n" if ceiling_ns else ""
     return ["",
             # truncation error sets the step at edges, the ceiling only spans quiet stretches
-            f".tran 0.5n {stop:g}n",
+            f".tran 0.5n {stop:g}n{ceiling}",
             ".control",
             f"save {saved}",
             "run",
             f"wrdata {data_file} {saved}",
             ".endc",
             ".end"]
+
+
+WHOLE_MACRO_CEILING_NS = 2.0
 
 
 def whole_macro(title, cycles, saved_extra, stop, data_file):
@@ -54,7 +59,11 @@ def whole_macro(title, cycles, saved_extra, stop, data_file):
     lines += ["", f"xdut clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax 0 var_bank", ""]
     lines += [f"c{name} {name} 0 10f" for name in dout]
     saved = "v(va) " + " ".join(f"v({name})" for name in dout) + saved_extra
-    return "\n".join(lines + ending(stop, saved, data_file)) + "\n"
+    # These benches count bits and dout crossings and average the standby current, all of which
+    # truncation error resolves at the edges; a 2 ns ceiling in the quiet stretches takes about 13%
+    # off a run (design note "CI past its budget with the extracted column"). addr_steps keeps 0.5 ns
+    # for its millivolt glitches.
+    return "\n".join(lines + ending(stop, saved, data_file, ceiling_ns=WHOLE_MACRO_CEILING_NS)) + "\n"
 
 
 def macro_rw():

@@ -20,9 +20,8 @@ SEARCH_VA = 1.3
 SEARCH_TEMP = 125.0
 PERIOD = PERIOD_NS * 1e-9
 
-SLICE_COLUMNS = 4
+SLICE_COLUMNS = 8
 NEIGHBOUR_COLUMNS = 3
-SEARCH_RUNS = 2
 
 
 class BenchError(Exception):
@@ -158,7 +157,7 @@ def march(env, name, va, vmax, temp, codes, folders):
     """March C- on code_slice or code_slice3, one column at each code; pass flags by code.
 
     Every column runs the self-test's sequence at once and is scored on its own dout, so one
-    transient covers up to four codes while the periphery is simulated once.
+    transient covers all eight codes while the periphery is simulated once.
     """
     if not 1 <= len(codes) <= SLICE_COLUMNS:
         raise BenchError(f"{name}: {len(codes)} codes for a slice of {SLICE_COLUMNS} columns")
@@ -278,12 +277,12 @@ def main(folders=(ROOT / "circuits",)):
     env = environment()
     env["folder"].mkdir(parents=True, exist_ok=True)
 
-    # The search runs as two slices of four codes, side by side. Where the corner's own conditions
-    # differ from the search's, the neighbours of the nominal code run beside them, and again after
-    # the search only if it chooses another code.
+    # The search runs the eight codes on one slice. Where the corner's own conditions differ from
+    # the search's, the neighbours of the nominal code run beside it, and again after the search
+    # only if it chooses another code.
     same_conditions = env["vdd"] == SEARCH_VA and env["temp"] == SEARCH_TEMP
     guess = neighbours_of(NOMINAL_CODE)
-    with ThreadPoolExecutor(max_workers=SEARCH_RUNS + 1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         groups = [list(range(first, first + SLICE_COLUMNS)) for first in range(0, trim.CODES, SLICE_COLUMNS)]
         chunks = [pool.submit(march, env, f"search{group[0]}", SEARCH_VA, env["vmax"], SEARCH_TEMP, group, folders)
                   for group in groups]

@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE.parent / "python"))
 from varbank.netlist import path_between  # noqa: E402
 
 # columns of code_slice, each sensed at its own trim code, and of code_slice3 for a code and its neighbours
-CODE_COLUMNS = 4
+CODE_COLUMNS = 8
 NEIGHBOUR_COLUMNS = 3
 
 # wire loads at 0.2 fF/um, bitcell pitch 1.5 um along the wordline; the column's own
