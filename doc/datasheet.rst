@@ -101,6 +101,12 @@ The March C- self-test runs all 16 words at each of the eight codes at Va
 pass map. The chosen code is the middle of the longest run of passing codes,
 (low + high) // 2. The nominal code is the one chosen at tt.
 
+In the CI run of commit 47bf026 (2026-12-24, extracted column) the search
+passed codes 1 to 7 at every corner, so code 4 was chosen everywhere, and codes
+3, 4 and 5 passed March C- at each corner's own conditions. Access time at code
+4: 3.984 ns at tt, 5.54 ns at ss_cold, 3.092 ns at ff_hot, 2.364 ns at fs_cold
+and 2.246 ns at sf_hot.
+
 Sense timing
 ------------
 

@@ -162,7 +162,7 @@ and the test or run that covers it.
    * - L6
      - CI took 79 minutes before the extracted column.
      - high
-     - The trim search runs four codes in one slice (code_slice) with the self-test's sequence, and the whole-macro distinct words run at tt only (design note "Whole-macro bench past its time limit").
+     - The trim search runs the eight codes on one slice (code_slice) with the self-test's sequence, the whole-macro distinct words run at tt only, every transient uses KLU and the whole-macro benches a 2 ns step ceiling (design note "CI past its budget with the extracted column").
      - CI time on a clean clone, in the README with the CPU table.
    * - L7
      - column_slice's loads for its 15 missing columns were placeholders.

@@ -12,3 +12,8 @@ of the machine.
 Fix: sign-off runs six jobs at once, and the trim bench runs its whole-macro
 timing after the neighbour checks instead of beside them, so no job holds more
 than about 3 GB.
+
+Later (design note "CI past its budget with the extracted column"): the trim
+search runs on one eight-column slice of about 2.1 GB beside the three-column
+neighbours slice of about 1.2 GB, so a trim bench holds about 3.3 GB at its
+peak and sign-off runs six jobs at once.

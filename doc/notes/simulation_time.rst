@@ -52,14 +52,138 @@ Measured while designing (CPU time of single runs, 2026-12-24, each started by
    * - addr_steps, one corner and temperature
      - 1.5 to 2
 
-The extracted column costs more than it saves: 632 capacitors a column, 528 of
-them between two signal nets, where the schematic had none. With eleven
-macro_rw runs at about 32 CPU-minutes, five trim benches of about 100 and the
-other rows, CI needs about 900 CPU-minutes, over 100 minutes on 8 cores before
-any packing loss.
+With eleven macro_rw runs at about 32 CPU-minutes, five trim benches of about
+100 and the other rows, CI needed about 900 CPU-minutes, over 100 minutes on 8
+cores before any packing loss. The CI run of 85ac5c7 did not finish within 120
+minutes.
 
-Not fixed yet. Remedies still to measure: an extraction of the project's own
-with each coupling capacitor grounded on both nets (signoff accepts one that
-matches the schematic and holds at least half of Magic's capacitance), ngspice
-options set for the whole configuration and checked against default
-tolerances, and fewer whole-macro runs per corner where a row allows it.
+Where the time goes
+-------------------
+
+Measured on 200 ns of macro_rw at tt with the extracted column (the deck of the
+stopped CI run, cut to 200 ns, `rusage all` added, run by hand on 2026-12-24
+with signoff's start-up file):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Analysis seconds
+     - Of which load, factor, solve
+   * - default solver (Sparse 1.3), four runs side by side
+     - 254
+     - 118, 78, 35
+   * - every coupling capacitor of the column grounded on both nets, same
+     - 245
+     - 127, 67, 33
+   * - no column capacitance at all, same
+     - 221
+     - 107, 68, 33
+   * - KLU, same
+     - 136
+     - 98, 21, 4
+   * - KLU, run alone
+     - 91
+     - 68, 10, 2
+   * - KLU and a 2 ns step ceiling, two other runs beside it
+     - 88
+     - 65, 10, 2
+
+The earlier reading, that the column's 528 coupling capacitors made the runs
+slow, was wrong: all of the column's capacitance costs about 13% of a run, and
+grounding the coupling capacitors 3.5%, so no extraction of the project's own
+was made. The time is in the transistors and the matrix:
+
+- Loading the devices takes about 20 ms an iteration for the macro's 3,810
+  kit transistors, 5 us each. Every kit transistor carries its own copy of its
+  model, and a run holds about 3 GB; six runs side by side took 116 to 130 s
+  each where one alone took 91 s, so six runs give about four and a half runs'
+  worth of work.
+- Sparse 1.3 spent as long factoring and solving as loading. KLU cuts that by
+  three quarters; dout agrees with the default solver to within 7 uV over the
+  200 ns, and the supply current at each point to within 8% of its peak, as the
+  two runs place their points differently.
+- The whole-macro decks had a 0.5 ns step ceiling, which bound in the quiet
+  half of each cycle. A 2 ns ceiling took the 200 ns from 825 to 658 points and
+  3,781 to 3,270 iterations, dout the same to within 13 uV. addr_steps keeps
+  0.5 ns, since it measures millivolt glitches.
+- Netlist expansion takes about 24 s a whole-macro run with signoff's start-up
+  file; without its `ngbehavior=hsa` (a deck run by hand with no start-up file)
+  it took over five minutes, all of it in string compares, so dev runs use the
+  same file.
+- code_slice with four extracted columns, 3,245 ns of March C- at ss and 125 C,
+  with KLU: 753 s of analysis, 13,052 points and 61,444 iterations, 1.4 GB. Of
+  its 1,692 transistors 1,032 are periphery (control 334, row decoder 256,
+  wordline drivers 192, four sense delays 144), simulated once for every four
+  codes.
+
+Changes made (commit 47bf026):
+
+- `[spice] options = "klu"` for the whole configuration.
+- A 2 ns step ceiling on macro_rw, macro_words and cross_rw.
+- The trim search runs the eight codes on one eight-column slice (2,516
+  transistors) rather than two four-column slices (3,384), beside the
+  three-column neighbours slice; the whole macro follows alone. rd carries seven
+  more sense delays and sae gates than in the macro, about 49 fF, which delays
+  the wordline and the sense delay's start alike; the neighbours and the whole
+  macro are still run on their own slices at the chosen code.
+- Six sign-off jobs at once: a trim bench now holds about 3.3 GB at its peak.
+
+Not taken: a looser reltol (2e-3 took 14% off a slice run, but eases the
+accuracy of every figure), gear integration and device bypass (both slower
+here).
+
+Result: the CI run of 47bf026 (`.ci/run` on a clean clone, 2026-12-24) was
+green in 77 minutes on 8 cores, with `signoff run -j 6`. The column's sign-off
+took about 2 minutes, var_bank's rows 73 minutes (4,385 s) and its two faults
+3.5 minutes. CPU minutes per bench, from the run folders of that run (the file
+times of each run, which for one single-threaded ngspice are its CPU time; the
+trim bench's own count of its children's CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - macro_rw, 16 extracted columns
+     - 11
+     - 184 (13.3 to 26.9 a run; sf_hot at -40 C the longest)
+   * - trim: eight-code search, neighbours, whole macro
+     - 5
+     - 191 (26.9 at ff_hot, which needs no neighbours run; 39.1 to 42.6 elsewhere)
+   * - sense_margin
+     - 250
+     - 60
+   * - cross_rw
+     - 3
+     - 15
+   * - addr_steps
+     - 10
+     - 11
+   * - write_margin
+     - 100
+     - 16
+   * - macro_words
+     - 1
+     - 7
+   * - hold_margin, read_ratio, sense_rbl, bist_sim
+     - 102
+     - 3
+   * - faults: addr_steps at every point again, bist_sim
+     - 11
+     - 9
+   * - total
+     -
+     - 496
+
+Why 60 minutes is not reached: 496 CPU-minutes on 8 cores is 62 minutes with no
+packing loss at all, and the whole-macro runs slow each other when they run
+side by side (the KLU deck above: 91 s alone, 116 to 130 s with six at once).
+The trim benches wait behind the eleven macro_rw runs, which come first because
+signoff runs the rows in the specification's order, and each takes 27 to 30
+minutes of wall time, so the last one ended about 62 minutes into the rows. No
+corner, sample count, code or row was dropped to get here. What is left to try
+is of the same kind as what was done: a search slice that shares more of its
+periphery, or fewer transistors per column in the slices, both of which move the
+search away from the macro it stands for.

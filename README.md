@@ -26,32 +26,42 @@ self-test and a short Python procedure choose.
 ## Results
 
 The column is drawn (layout/column.tcl) and every bench that holds it simulates
-its extraction, capacitance only. The figures below come from single runs on
-2026-12-24 at commit 75258cf or earlier commits with the same circuits, not
-from one complete run of `.ci/run`: that run was stopped after 97 minutes, with
-nine of its eleven whole-macro runs finished and its trim benches still running, because it would have taken over 100 minutes (design note
-"CI past its budget with the extracted column"). Rows not listed here were last
-met in the CI run of commit 02610eb on the schematic, or are pending.
+its extraction, capacitance only; the periphery (control, row decoder, wordline
+drivers, sense delay, flip-flops) and the bitcell benches are schematic, which is
+why signoff's table says "on the schematic" for every row. All figures below come
+from one run of `.ci/run` on a clean clone of commit 47bf026 on 2026-12-24: green
+(exit 0) in 77 minutes on 8 cores, `SIGNOFF PASS column` and `SIGNOFF OPEN
+var_bank` with only the pending rows of the yield model and the self-test flow
+open. CI is over the 60-minute aim: the design note "CI past its budget with the
+extracted column" has the CPU table and what was tried.
 
-| Row | Limit | Figure | Where | Column | Run |
-|---|---|---|---|---|---|
-| column_function: bits not read back (4 compared a run) | 0 | 0 in each run | every corner at -40 C and 125 C | extracted | `signoff run signoff/column.toml`, SIGNOFF PASS |
-| DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 165 devices match | column | drawn | same |
-| function_corners: bits not read back (512 compared) | 0 | 0 in each finished run | tt, ss_cold, ff_hot and fs_cold at -40 C and 125 C; sf_hot not finished when the run was stopped | extracted | the stopped `.ci/run` of 75258cf |
-| standby_leakage at 125 C | reported | 5.62 uA, 1.03 uA, 29.3 uA, 27.5 uA; sf_hot not finished | tt, ss_cold, ff_hot, fs_cold | extracted | same |
-| dout_hold_across_writes (project): crossings outside reads | 0 | 0 in each finished run | as function_corners | extracted | same |
-| trim_window: chosen code and neighbours failing | 0 | 0; window [1, 7], code 4 | ss_cold | extracted | `signoff sim ... trim --corner ss_cold` |
-| access_time: clk to dout after trim | at most 6 ns | 5.54 ns (6.396 ns before this issue) | ss_cold | extracted | same |
-| function_distinct_words (project) | 0 bits | 0 | tt | extracted | `signoff sim ... macro_words --corner tt` |
-| sense margin at code 3, mean less 5 sigma (project) | above 0 | 0.576 to 0.686 ns | every corner, 50 samples | extracted | `signoff sim ... sense_margin --samples 50` |
-| droop margin at code 3, mean less 5 sigma (project) | above 0 | 439 to 799 mV | every corner, 50 samples | extracted | same |
-| write margin of a 0 and of a 1, mean less 5 sigma | at least 0.2 V | 0.643 V, 0.636 V | ss_cold, 50 samples | schematic cell | `signoff sim ... write_margin --samples 50` |
-| write margins at fs_cold, mean less 5 sigma (project) | at least 0.15 V | 0.353 V, 0.345 V | fs_cold, 50 samples | schematic cell | same |
-| hold margin, q = 1 and q = 0 lobes, mean less 5 sigma | at least 0.15 V | 0.431 V, 0.433 V | ff_hot, 50 samples | schematic cell | `signoff sim ... hold_margin --samples 50` |
-| crossings (project): bits not read back | 0 | 0, 0, 0 | fs at -40 C, Va 1.3 V, Vmax 1.89 V; ss at 125 C; ff at -40 C, Va 1.8 V | extracted | `signoff sim ... cross_rw` |
-| address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.42 to 1.42 mV | every corner at -40 C and 125 C | schematic; extracted at ss_cold, ff_hot and fs_cold (0 bits, up to 1.36 mV) | `signoff sim ... addr_steps` |
-| power, read current ratio, bist rows | | last met in the CI run of 02610eb | | schematic | |
-| model Vmin, model access error, self-test flow | | not built (pending) | | | |
+| Row | Limit | Figure | Where | Column |
+|---|---|---|---|---|
+| column_function: bits not read back (4 compared a run) | 0 | 0 in each run | every corner at -40 C and 125 C | extracted |
+| DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 165 devices match | column | drawn |
+| planted layout fault rbl_strap_left_off | caught | caught by lvs | column | drawn |
+| function_typical: bits not read back (512 compared) | 0 | 0 | tt | extracted |
+| function_corners: bits not read back (512 compared) | 0 | 0 in each of 10 runs | every corner at -40 C and 125 C | extracted |
+| standby_leakage at 125 C | reported | 5.61, 1.019, 29.31, 27.51, 2.871 uA | tt, ss_cold, ff_hot, fs_cold, sf_hot | extracted |
+| dout_hold_across_writes (project): crossings outside reads | 0 | 0 in each run | as function_corners | extracted |
+| function_distinct_words (project) | 0 bits | 0 | tt | extracted |
+| trim_window: chosen code and neighbours failing | 0 | 0 at every corner; search window [1, 7], code 4 | every corner | extracted |
+| access_time: clk to dout after trim | at most 6 ns | 5.54 ns (6.396 ns before this issue) | ss_cold | extracted |
+| access time at the other corners (reported by the trim bench) | | 3.984, 3.092, 2.364, 2.246 ns | tt, ff_hot, fs_cold, sf_hot | extracted |
+| access_time_stretch | at most 3 ns | 5.54 ns, missed (stretch) | ss_cold | extracted |
+| power | at most 400 uW | 165.5 uW | tt | extracted |
+| sense margin at code 3, mean less 5 sigma (project) | above 0 | 0.576 to 0.686 ns | every corner, 50 samples | extracted |
+| droop margin at code 3, mean less 5 sigma (project) | above 0 | 439 to 799 mV | every corner, 50 samples | extracted |
+| floating_rbl_margin (project) | at least 100 mV | 622 mV | tt | schematic blocks |
+| write margin of a 0 and of a 1, mean less 5 sigma | at least 0.2 V | 0.643 V, 0.636 V | ss_cold, 50 samples | schematic cell |
+| write margins at fs_cold, mean less 5 sigma (project) | at least 0.15 V | 0.353 V, 0.346 V | fs_cold, 50 samples | schematic cell |
+| hold margin, q = 1 and q = 0 lobes, mean less 5 sigma | at least 0.15 V | 0.430 V, 0.433 V | ff_hot, 50 samples | schematic cell |
+| read current ratio at 5 sigma | goal met | 33,300 | ff_hot, 50 samples | schematic cell |
+| crossings (project): bits not read back | 0 | 0, 0, 0 | fs at -40 C, Va 1.3 V, Vmax 1.89 V; ss at 125 C; ff at -40 C, Va 1.8 V, Vmax 1.71 V | extracted |
+| address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.48 to 1.35 mV | every corner at -40 C and 125 C | extracted, in column_slice |
+| planted faults crossed_read_wordlines, trim_with_ce_low | caught | caught by address_steps and bist_failures | | |
+| bist_failures, bist_unknown_outputs | 0, 0 | 0, 0 | Icarus | |
+| model Vmin, model access error, self-test flow | | not built (pending) | | |
 
 Access time is taken with din at 0 in the read cycles, since din switching at
 a read's edge lengthens the read (datasheet, section Operation).
