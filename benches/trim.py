@@ -20,7 +20,8 @@ SEARCH_VA = 1.3
 SEARCH_TEMP = 125.0
 PERIOD = PERIOD_NS * 1e-9
 
-SLICE_COLUMNS = 8
+# code_slice holds a column for every code (circuits/generate.py, CODE_COLUMNS)
+SLICE_COLUMNS = trim.CODES
 NEIGHBOUR_COLUMNS = 3
 
 
@@ -157,7 +158,7 @@ def march(env, name, va, vmax, temp, codes, folders):
     """March C- on code_slice or code_slice3, one column at each code; pass flags by code.
 
     Every column runs the self-test's sequence at once and is scored on its own dout, so one
-    transient covers all eight codes while the periphery is simulated once.
+    transient covers up to eight codes while the periphery is simulated once.
     """
     if not 1 <= len(codes) <= SLICE_COLUMNS:
         raise BenchError(f"{name}: {len(codes)} codes for a slice of {SLICE_COLUMNS} columns")
@@ -283,15 +284,12 @@ def main(folders=(ROOT / "circuits",)):
     same_conditions = env["vdd"] == SEARCH_VA and env["temp"] == SEARCH_TEMP
     guess = neighbours_of(NOMINAL_CODE)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        groups = [list(range(first, first + SLICE_COLUMNS)) for first in range(0, trim.CODES, SLICE_COLUMNS)]
-        chunks = [pool.submit(march, env, f"search{group[0]}", SEARCH_VA, env["vmax"], SEARCH_TEMP, group, folders)
-                  for group in groups]
+        every_code = list(range(trim.CODES))
+        swept = pool.submit(march, env, "search", SEARCH_VA, env["vmax"], SEARCH_TEMP, every_code, folders)
         early = None
         if not same_conditions:
             early = pool.submit(march, env, "neighbours", env["vdd"], env["vmax"], env["temp"], guess, folders)
-        search = {}
-        for chunk in chunks:
-            search.update(chunk.result())
+        search = swept.result()
         guessed = early.result() if early else None
     print(f"search pass map {map_text(search)} (code 0 first)")
     pass_map = [search[code] for code in range(trim.CODES)]
