@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/var_bank.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout test check signoff sim-% clean
+.PHONY: all netlists layout test check signoff sim-% bist-flow clean
 
 all: netlists
 
@@ -30,6 +30,10 @@ signoff: netlists
 
 sim-%: netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# the self-test through the stock OpenROAD flow, into build/flow
+bist-flow:
+	$(MAKE) -f flow/Makefile
 
 clean:
 	rm -rf build
