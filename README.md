@@ -61,7 +61,13 @@ extracted column" has the CPU table and what was tried.
 | address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.48 to 1.35 mV | every corner at -40 C and 125 C | extracted, in column_slice |
 | planted faults crossed_read_wordlines, trim_with_ce_low | caught | caught by address_steps and bist_failures | | |
 | bist_failures, bist_unknown_outputs | 0, 0 | 0, 0 | Icarus | |
-| model Vmin, model access error, self-test flow | | not built (pending) | | |
+| model Vmin, model access error | | not built (pending) | | |
+
+The self-test's flow through OpenROAD was added after that run. At commit
+a0e06b5, `signoff sim signoff/var_bank.toml bist_flow` gave a setup slack of
+0.6228 ns (slow Liberty corner), a hold slack of 0.2074 ns (fast Liberty corner)
+and no route violations on 2026-12-25, in about 4 minutes (design note "Self-test
+logic through the stock OpenROAD flow").
 
 Access time is taken with din at 0 in the read cycles, since din switching at
 a read's edge lengthens the read (datasheet, section Operation).
@@ -99,6 +105,7 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | signoff | sign-off of every bench and row |
 | ngspice 45 | every circuit bench |
 | Icarus Verilog | the self-test's testbench, and the test that the trim bench runs its sequence |
+| OpenROAD flow scripts with OpenROAD, Yosys and KLayout | the self-test from RTL to a routed layout on sky130hd (`make bist-flow`) |
 | Magic | the column layout, built from its Tcl script |
 | Python 3 with numpy and pytest | measurements, trim procedure, generators, tests |
 
@@ -111,6 +118,7 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | layout/ | the column's Magic Tcl script |
 | python/varbank/ | measurements, access sequences and the trim procedure |
 | rtl/ | the March C- self-test |
+| flow/ | the self-test's configuration, constraints and Makefile for the OpenROAD flow |
 | tests/ | pytest tests and the self-test's Icarus testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, column layout and design notes |
