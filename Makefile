@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/var_bank.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout test check signoff sim-% clean
+.PHONY: all netlists layout test verilog-test check signoff sim-% clean
 
 all: netlists
 
@@ -20,6 +20,11 @@ build/column.gds: layout/column.tcl
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+verilog-test:
+	mkdir -p build/verilog
+	iverilog -g2012 -Wall -s tb_var_bank -o build/verilog/tb_var_bank.vvp verilog/var_bank.v tests/verilog/tb_var_bank.sv
+	vvp -n build/verilog/tb_var_bank.vvp
 
 # the typical whole-macro runs, one at a time for memory
 check: netlists

@@ -81,7 +81,8 @@ trip, and the trim code adds capacitance to that replica. Each column's latch
 captures its sense inverter at that edge. In a write the write drivers hold din
 on the write bitlines and the selected WWL rises to Vmax. When clk falls the
 wordlines fall and the read bitlines are precharged to Va. dout changes only in
-a read. With ce low no phase starts.
+a read. With ce low no phase starts. After power-up every word and dout are
+unknown, and dout stays unknown until the first read of a written word.
 
 Access time runs from clk to the last dout, both at half Va, with din at 0 in
 the read cycles. din switching at a read's edge lengthens that read: by
@@ -188,6 +189,42 @@ margins must stay above zero at the mean less 5 sigma at every corner.
 The figures come from `signoff sim signoff/var_bank.toml sense_margin
 --corner C --samples 50` at each corner C on 2026-12-24, 50 fixed-seed
 samples with the column extracted (capacitance only), on commit 6f3ebad.
+
+Verilog view
+------------
+
+verilog/var_bank.v is a behavioural model of the macro for system simulation.
+Its ports are the pins above in the order of the circuit's subcircuit
+(clk, ce, we, addr, din, trim, dout, va, vmax, vss). The supply ports are not
+modelled. A write stores din at the capturing edge. A read puts the word on
+dout ACCESS_NS after the edge, and dout keeps the previous word until then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Function
+   * - ACCESS_NS
+     - 6.0
+     - clk to dout of a read in ns, the access-time limit at ss_cold
+
+Unknown (X or Z) inputs at a rising edge of clk give unknown values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At the edge
+     - Effect
+   * - ce 1 or unknown, we 0 or unknown, and ce, we, addr or trim unknown
+     - dout unknown after ACCESS_NS
+   * - ce 1 or unknown, we 1 or unknown, and ce or we unknown
+     - the addressed word unknown
+   * - ce 1 or unknown, we 1 or unknown, and addr unknown
+     - every word unknown
+
+A trim change that breaks the rule in section Operation, including one at the
+edge that captures ce high, makes dout unknown until the next read.
 
 Results
 -------

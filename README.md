@@ -84,6 +84,10 @@ The tests (netlists typed out again, then the Python tests):
 
     make test
 
+The Verilog view against its testbench, which `make test` also runs:
+
+    make verilog-test
+
 The drawn column is built into `build/` by Magic, which every configuration
 needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 
@@ -98,7 +102,7 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 |---|---|
 | signoff | sign-off of every bench and row |
 | ngspice 45 | every circuit bench |
-| Icarus Verilog | the self-test's testbench, and the test that the trim bench runs its sequence |
+| Icarus Verilog | the self-test's testbench, the test that the trim bench runs its sequence, and the Verilog view's testbench |
 | Magic | the column layout, built from its Tcl script |
 | Python 3 with numpy and pytest | measurements, trim procedure, generators, tests |
 
@@ -111,6 +115,7 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | layout/ | the column's Magic Tcl script |
 | python/varbank/ | measurements, access sequences and the trim procedure |
 | rtl/ | the March C- self-test |
-| tests/ | pytest tests and the self-test's Icarus testbench |
+| verilog/ | the macro's behavioural Verilog view for system simulation |
+| tests/ | pytest tests and the Icarus testbenches of the self-test and the Verilog view |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, column layout and design notes |
