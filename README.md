@@ -90,6 +90,10 @@ The tests (netlists typed out again, then the Python tests):
 
     make test
 
+The Verilog view against its testbench, which `make test` also runs:
+
+    make verilog-test
+
 The drawn column is built into `build/` by Magic, which every configuration
 needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 
@@ -104,7 +108,7 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 |---|---|
 | signoff | sign-off of every bench and row |
 | ngspice 45 | every circuit bench |
-| Icarus Verilog | the self-test's testbench, and the test that the trim bench runs its sequence |
+| Icarus Verilog | the self-test's testbench, the test that the trim bench runs its sequence, and the Verilog view's testbench |
 | OpenROAD flow scripts with OpenROAD, Yosys and KLayout | the self-test from RTL to a routed layout on sky130hd (`make bist-flow`) |
 | Magic | the column layout, built from its Tcl script |
 | Python 3 with numpy and pytest | measurements, trim procedure, generators, tests |
@@ -118,7 +122,8 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | layout/ | the column's Magic Tcl script |
 | python/varbank/ | measurements, access sequences and the trim procedure |
 | rtl/ | the March C- self-test |
-| flow/ | the self-test's configuration, constraints and Makefile for the OpenROAD flow |
+| verilog/ | the macro's behavioural Verilog view for system simulation |
+| tests/ | pytest tests and the Icarus testbenches of the self-test and the Verilog view |
 | tests/ | pytest tests and the self-test's Icarus testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, column layout and design notes |
