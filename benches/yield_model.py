@@ -28,11 +28,12 @@ WORKERS = 2
 DRAWS = 64
 WRITE_DRAWS = DRAWS // 2
 # the rbl grid of the read-port sweeps
-RBL_START, RBL_STOP, RBL_STEP = 0.2, 1.8, 0.02
-# sense trips are looked for between these shares of va, where every corner puts them
-TRIP_LOW, TRIP_HIGH = 0.1, 0.9
-# length of the trip and write ramps
-RAMP_NS = 100
+RBL_START, RBL_STOP, RBL_STEP = 0.2, 1.8, 0.04
+# sense trips are looked for between these shares of va
+TRIP_LOW, TRIP_HIGH = 0.3, 0.8
+# write ramps, from below any cell's flipping level to 0.4 V above vmax
+RAMP_START = 0.4
+RAMP_NS = 60
 # The port's current is counted from the read wordline at 90% of vmax, which leaves out the
 # little that flows while it rises and so errs slow.
 RWL_ON = 0.9
@@ -93,19 +94,18 @@ def read_port_deck(env, name, temp, levels):
 def trip_deck(env, name, temp, levels):
     """Sense trip of DRAWS sense latches: the rbl level where the sense inverter's output crosses va/2.
 
-    rbl falls as in a 0-read, in a ramp slow enough that the inverter lags by about a millivolt.
-    A dc sweep of these high-gain inverters needs gmin stepping at nearly every point.
+    sae is held high, so that the master is closed and only the sense inverter follows rbl. With
+    the master open, every point where a latch's three stages are in transition needed gmin stepping.
     """
     lines = [preamble(f"sense trips of {DRAWS} latches", env, temp, ["sense_latch"], FOLDERS),
-             f".param vdd = {levels[0]:g}", "vva va 0 {vdd}",
-             f"vin in 0 pwl(0 {{{TRIP_HIGH}*vdd}} 1n {{{TRIP_HIGH}*vdd}} {RAMP_NS + 1:g}n {{{TRIP_LOW}*vdd}})"]
+             f"vva va 0 {levels[0]:g}", "vin in 0 0"]
     for latch in range(DRAWS):
-        lines.append(f"xl{latch} in 0 q{latch} va 0 sense_latch")
+        lines.append(f"xl{latch} in va q{latch} va 0 sense_latch")
     outputs = " ".join(f"v(xl{latch}.s)" for latch in range(DRAWS))
     control = []
     for index, level in enumerate(levels):
-        control += [f"alterparam vdd = {level:g}", "reset", f"tran 0.1n {RAMP_NS + 1:g}n 0 0.2n",
-                    f"wrdata {name}{index}.txt v(in) {outputs}"]
+        control += [f"alter vva dc = {level:g}", f"dc vin {TRIP_HIGH * level:.3f} {TRIP_LOW * level:.3f} -0.01",
+                    f"wrdata {name}{index}.txt {outputs}"]
     run_deck(env, name, lines, control)
 
 
@@ -143,7 +143,7 @@ def write_deck(env, name, temp, levels):
     top = env["vmax"] + 0.4
     lines = [preamble(f"write ramps of {2 * WRITE_DRAWS} cells", env, temp, ["bitcell", "write_driver"], FOLDERS),
              f".param level = {levels[0]:g}",
-             "vva va 0 {level}", f"vwwl wwl 0 pwl(0 0 1n 0 {RAMP_NS + 1:g}n {top:g})",
+             "vva va 0 {level}", f"vwwl wwl 0 pwl(0 {RAMP_START:g} 1n {RAMP_START:g} {RAMP_NS + 1:g}n {top:g})",
              "vwe we_en 0 {level}", "vpre pre_b 0 0", "vone one 0 {level}"]
     states = []
     for bit, data in ((0, "0"), (1, "one")):
@@ -240,7 +240,7 @@ def column_deck(env, name, temp, levels):
         states.append(f"v({column_node(env, f'xcell{row}', 'q')})={'{vdd}' if stored else 0} "
                       f"v({column_node(env, f'xcell{row}', 'qb')})={0 if stored else '{vdd}'}")
     lines.append(".ic " + " ".join(states))
-    master = column_node(env, "xsense", "m2")
+    master = column_node(env, "xsense", "m1")
     control = []
     for index, level in enumerate(levels):
         control += [f"alterparam vdd = {level:g}", "reset", "tran 0.02n 32n 0 0.1n",
@@ -299,8 +299,8 @@ COMPARE_CYCLES = [
     Cycle(1, 0, 0, 1),
     Cycle(0, 0, 0, 0),
 ]
-# the nominal code, its neighbours and the top code
-COMPARE_CODES = [3, 4, 5, 7]
+# the nominal code and its neighbours
+COMPARE_CODES = [3, 4, 5]
 
 
 def transistor_access(env, code):
@@ -351,13 +351,13 @@ def read_ports(env, name, levels):
 
 
 def read_trips(env, name, levels):
-    """Per level: each latch's sense trip in V, or None for the level when a latch never trips in the ramp."""
+    """Per level: each latch's sense trip in V, or None for the level when a latch never trips in the sweep."""
     result = {}
     for index, level in enumerate(levels):
-        _, (rbl, *outputs) = sweeps.read_table(folder_file(env, f"{name}{index}.txt"), DRAWS + 1)
+        rbl, outputs = sweeps.read_table(folder_file(env, f"{name}{index}.txt"), DRAWS)
         trips = []
         for latch, output in enumerate(outputs):
-            found = waveform.crossings(rbl[::-1], output[::-1], level / 2)
+            found = waveform.crossings(rbl, output, level / 2)
             if len(found) > 1:
                 raise BenchError(f"{name}: latch {latch} crosses va/2 {len(found)} times at va {level:g}")
             trips.append(found[0] if found else None)
@@ -430,8 +430,8 @@ def first_after(times, moment):
 
 def read_column(env, name, levels, trips=None):
     """Per level: rbl capacitance in F, the latch's sae-to-dout delay in ns (None if dout missed) and,
-    given the mean sense trip of each level, the time in ns from rbl at that trip to the latch's
-    master holding the read value.
+    given the mean sense trip of each level, the time in ns from rbl at that trip to the master's
+    storage node (m1) past half va, after which the master keeps the read value when sae closes it.
     """
     result = {}
     for index, level in enumerate(levels):
@@ -456,7 +456,7 @@ def read_column(env, name, levels, trips=None):
             # the third read, of the 0 in row 0, with the latch's state known
             read_start = rises[1] + 1e-9
             at_trip = first_after(waveform.crossings(time, rbl, float(np.mean(trips[level])), -1), read_start)
-            held = None if at_trip is None else first_after(waveform.crossings(time, master, level / 2, -1), at_trip)
+            held = None if at_trip is None else first_after(waveform.crossings(time, master, level / 2, +1), at_trip)
             if held is not None and held < rises[2]:
                 resolve = (held - at_trip) * 1e9
         result[level] = {"capacitance": capacitance, "sae_to_dout": latch, "resolve": resolve}
