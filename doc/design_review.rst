@@ -33,7 +33,7 @@ Plan review
      - model_access_error at code 0, where a read fails and no access time exists.
      - high
      - The figure is the largest error over the codes that read correctly, three at least. A wrong read prints nothing.
-     - pending with the yield model.
+     - model_access_error at every corner, against column_slice at codes 3, 4 and 5; tests of the access error with three codes, two codes and a code the model lacks.
    * - 4
      - The trim code does not follow Va. The chain on Va runs faster at Va 1.8 V than the RBL, whose RWL is fixed at Vmax.
      - high
@@ -83,7 +83,7 @@ Plan review
      - Vmin hidden by a failing top point.
      - medium
      - See case 2 of the second review.
-     - pending with the yield model.
+     - vmin_model at ss_cold (two samples); tests of the Vmin extraction with a failing top point, a failing level inside the sweep and a hole in the sweep.
 
 Second review
 -------------
@@ -105,8 +105,8 @@ Second review
    * - 2
      - Model Vmin names no trim code, a capture that never completes within the phase counts as a pass, and a failing lowest point can still be reported.
      - medium
-     - The yield model must use the corner's chosen code, count a capture not completed within the 10 ns phase as a failure, and print the lowest Va that passes with every higher swept Va passing.
-     - pending with the yield model.
+     - The yield model chooses its code by the trim procedure on its own sense timing at Va 1.3 V and 125 C, counts a read whose data is not at dout within the 10 ns phase as a failure, and prints the lowest Va that passes with every higher swept Va passing.
+     - vmin_model at ss_cold; tests of the capture rule, of the model's code choice and of the Vmin extraction.
    * - 3
      - The smaller lobe per sample folds the distribution, so its mean less 5 sigma is optimistic.
      - medium
