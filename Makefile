@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/var_bank.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout test verilog-test check signoff sim-% bist-flow clean
+.PHONY: all netlists layout test verilog-test check signoff sim-% bist-flow yield-curves clean
 
 all: netlists
 
@@ -39,6 +39,14 @@ sim-%: netlists
 # the self-test through the stock OpenROAD flow, into build/flow
 bist-flow:
 	$(MAKE) -f flow/Makefile
+
+# the yield model with mismatch at every corner, two samples each, for the datasheet's curves;
+# CI runs the samples at ss_cold only
+YIELD_CORNERS := tt ss_cold ff_hot fs_cold sf_hot
+yield-curves: netlists layout
+	for corner in $(YIELD_CORNERS); do \
+		signoff sim $(CONFIG) yield_model --corner $$corner --samples 2 --out build/ym_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

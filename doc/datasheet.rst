@@ -94,6 +94,134 @@ and it must be settled before the next edge that captures ce high. A read
 captured at the edge before the change is still being sensed during that
 cycle and would otherwise be sensed at the new code.
 
+Timing
+------
+
+Access time runs from clk to the last dout bit, both at half Va, in reads
+after writes with din at 0. The table gives the whole macro at code 4, the
+code chosen at every corner, from the trim bench in the CI run of commit
+47bf026 (2026-12-24), with the column extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Va
+     - Vmax
+     - Temperature
+     - Access time at code 4
+   * - tt
+     - 1.3 V
+     - 1.8 V
+     - 27 C
+     - 3.984 ns
+   * - ss_cold
+     - 1.3 V
+     - 1.71 V
+     - -40 C
+     - 5.54 ns (limit 6 ns)
+   * - ff_hot
+     - 1.3 V
+     - 1.71 V
+     - 125 C
+     - 3.092 ns
+   * - fs_cold
+     - 1.8 V
+     - 1.71 V
+     - -40 C
+     - 2.364 ns
+   * - sf_hot
+     - 1.8 V
+     - 1.89 V
+     - 125 C
+     - 2.246 ns
+
+Each trim step adds 0.12 to 0.19 ns over the corners. The access time at every
+code, from the yield model and from column_slice (one column with all of the
+periphery and the extracted column), is drawn in access_codes.png. column_slice
+carries the other 15 columns' data flip-flops as capacitance on clkb, and reads
+0.3 to 0.55 ns faster at code 4 than the whole macro, whose 16 flip-flops
+switch on clkb.
+
+.. image:: access_codes.png
+
+ACCESS_FIGURES
+
+Power and leakage
+-----------------
+
+Power from Va and Vmax, alternating writes and reads of changing data at
+50 MHz, is 165.5 uW at tt (Va 1.3 V, Vmax 1.8 V, 27 C; limit 400 uW). Standby
+current with the clock stopped, from a transient with the words written first,
+is reported at 125 C. Both come from the whole macro with the column extracted
+in the CI run of commit 47bf026.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 125 C
+     - Va
+     - Standby current
+   * - tt
+     - 1.3 V
+     - 5.61 uA
+   * - ss_cold
+     - 1.3 V
+     - 1.019 uA
+   * - ff_hot
+     - 1.3 V
+     - 29.31 uA
+   * - fs_cold
+     - 1.8 V
+     - 27.51 uA
+   * - sf_hot
+     - 1.8 V
+     - 2.871 uA
+
+Cell margins
+------------
+
+The margins of the bitcell schematic come from 50 fixed-seed mismatch samples
+each, in the CI run of commit 47bf026. The write margin is Vmax less the
+write-wordline level that flips the cell, with the bitlines driven by the write
+driver. The hold margin is the largest square of one butterfly lobe. The read
+current ratio takes one selected conducting port at its mean less 5 sigma over
+the leakage of 15 unselected ports storing the same value at their mean plus 5
+sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Corner
+     - Mean less 5 sigma
+     - Limit
+   * - write margin, q from 1 to 0
+     - ss_cold
+     - 0.643 V
+     - at least 0.2 V
+   * - write margin, q from 0 to 1
+     - ss_cold
+     - 0.636 V
+     - at least 0.2 V
+   * - write margin, q from 1 to 0 and from 0 to 1
+     - fs_cold
+     - 0.353 V, 0.346 V
+     - at least 0.15 V (design goal)
+   * - hold margin, q = 1 and q = 0 lobes
+     - ff_hot
+     - 0.430 V, 0.433 V
+     - at least 0.15 V
+   * - read current over 15-port leakage
+     - ff_hot
+     - 33,300
+     - at least 20
+
+The distributions are drawn in margins.png, with each limit and each mean less
+5 sigma.
+
+.. image:: margins.png
+
 Trim
 ----
 
@@ -104,9 +232,7 @@ pass map. The chosen code is the middle of the longest run of passing codes,
 
 In the CI run of commit 47bf026 (2026-12-24, extracted column) the search
 passed codes 1 to 7 at every corner, so code 4 was chosen everywhere, and codes
-3, 4 and 5 passed March C- at each corner's own conditions. Access time at code
-4: 3.984 ns at tt, 5.54 ns at ss_cold, 3.092 ns at ff_hot, 2.364 ns at fs_cold
-and 2.246 ns at sf_hot.
+3, 4 and 5 passed March C- at each corner's own conditions.
 
 Sense timing
 ------------
@@ -189,6 +315,49 @@ margins must stay above zero at the mean less 5 sigma at every corner.
 The figures come from `signoff sim signoff/var_bank.toml sense_margin
 --corner C --samples 50` at each corner C on 2026-12-24, 50 fixed-seed
 samples with the column extracted (capacitance only), on commit 6f3ebad.
+
+Yield model
+-----------
+
+The yield model gives per-bit failure probability and access time against Va
+and trim code. Each failure mechanism (write of either value, hold of either
+state, read current ratio, 0-read sense timing and 1-read droop) is a margin
+with a mean and a sigma from an array of 64 independently drawn instances, and
+fails with its Gaussian tail. A read whose data is not at dout within the
+10 ns read phase fails outright. A bit fails if any mechanism fails. The noise
+of the sense inverter is an estimate from .noise (3 to 6 mV referred to the
+RBL), because ngspice has no periodic noise analysis. The design note "Yield
+model" gives each margin, its block sweep and the error's direction.
+
+The model chooses its own code by the trim procedure at Va 1.3 V and 125 C,
+and Vmin is the lowest swept Va (1.0 to 1.8 V in steps of 0.1 V) at which
+per-bit failure is under 1e-6 at that code, with every higher swept Va passing.
+
+YIELD_FIGURES
+
+.. image:: bit_failure.png
+
+Area
+----
+
+The drawn column (16 bitcells, the write driver with its RBL precharge, and
+the sense latch) is 2.53 um by 122.28 um, 309 um2, over its bounding box in
+build/column.gds (`make layout` at commit 94cd2ee). Columns abut at a pitch of
+2.28 um, and a bitcell is 2.28 um by 4.73 um (10.8 um2). The periphery and the
+macro are not drawn.
+
+.. image:: column_layout.png
+
+Self-test logic
+---------------
+
+The March C- self-test (rtl/march_bist.sv, WIDTH 16) goes through the stock
+OpenROAD flow on sky130hd by flow/Makefile, with the slow (ss_n40C_1v28) and
+fast (ff_n40C_1v95) Liberty corners, a 5% derate and the macro's 50 MHz clock.
+At commit a0e06b5, `signoff sim signoff/var_bank.toml bist_flow` gave a worst
+setup slack of 0.6228 ns at the slow corner, a worst hold slack of 0.2074 ns at
+the fast corner and no route or antenna violation, on a die 78.6 um square
+(design note "Self-test logic through the stock OpenROAD flow").
 
 Verilog view
 ------------

@@ -3,9 +3,7 @@ Design review findings
 
 The plan of var_bank was reviewed before design, and a second reading of the
 plan and the specification added four cases. Each case is listed with its
-severity, the fix taken and the test or run that covers it. A case marked
-pending has a fix in the plan that is not built yet, and its part stands in
-the pending list of the sign-off configuration.
+severity, the fix taken and the test or run that covers it.
 
 Plan review
 -----------

@@ -5,8 +5,8 @@ Run with a Python that carries matplotlib (doc/requirements.txt), on one folder 
 
     python3 doc/plot_yield.py build/signoff/var_bank/spec/yield_model/ss_cold_sample_1 ...
 
-A curve is labelled by its folder's name, and only the folder's command.log is read. A level whose
-read path has a missing stage is drawn at 1, and a probability below 1e-30 at 1e-30.
+A curve is labelled by its folder's name, and only the folder's command.log is read. A level that the
+bench fails for a block that stops working is drawn at 1, and a probability below 1e-30 at 1e-30.
 """
 import re
 import sys
@@ -17,7 +17,7 @@ TARGET = 1e-6
 FLOOR = 1e-30
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LEVEL = re.compile(rf"va ({NUMBER}): bit failure ({NUMBER}), worst (.+) ({NUMBER}), access ({NUMBER}) ns")
-MISSING = re.compile(rf"va ({NUMBER}): a read path stage is missing, so the level fails")
+MISSING = re.compile(rf"va ({NUMBER}): ([a-z0-9 '-]+), so the level fails")
 CODE = re.compile(r"model_code = (\d+)")
 VMIN = re.compile(rf"vmin_v = ({NUMBER})")
 

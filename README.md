@@ -120,10 +120,9 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out column, column_slice and var_bank |
 | benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw, macro_words, addr_steps, column_rw and sense_margin |
 | layout/ | the column's Magic Tcl script |
-| python/varbank/ | measurements, access sequences and the trim procedure |
+| python/varbank/ | measurements, access sequences, the trim procedure and the yield model |
 | rtl/ | the March C- self-test |
 | verilog/ | the macro's behavioural Verilog view for system simulation |
 | tests/ | pytest tests and the Icarus testbenches of the self-test and the Verilog view |
-| tests/ | pytest tests and the self-test's Icarus testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, column layout and design notes |
+| doc/ | datasheet, design review, design notes, and the plots with the scripts that draw them |
