@@ -62,10 +62,6 @@ def sample_run(env):
     raise BenchError(f"{env['header']}: no MC_MM_SWITCH setting")
 
 
-def levels_text(levels):
-    return " ".join(f"{level:g}" for level in levels)
-
-
 # block sweeps, direct current
 
 def read_port_deck(env, name, temp, levels):
