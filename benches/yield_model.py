@@ -373,6 +373,10 @@ def read_holds(env, name, levels):
         if not np.array_equal(frac, frac_b):
             raise BenchError(f"{name}: the two halves of the butterflies differ in their sweep at va {level:g}")
         forced = frac * level
+        # A node a microvolt below ground at the end of a sweep leaves a lobe open and its square 0,
+        # so the curves are held to the rails.
+        qb_of_q = [np.clip(curve, 0.0, level) for curve in qb_of_q]
+        q_of_qb = [np.clip(curve, 0.0, level) for curve in q_of_qb]
         result[level] = {
             "q1": [measure.hold_margin(forced, qb_of_q[cell], forced, q_of_qb[cell], 1) for cell in range(DRAWS)],
             "q0": [measure.hold_margin(forced, qb_of_q[cell], forced, q_of_qb[cell], 0) for cell in range(DRAWS)],
