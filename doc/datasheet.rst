@@ -145,7 +145,44 @@ switch on clkb.
 
 .. image:: access_codes.png
 
-ACCESS_FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 3, model / column_slice
+     - Code 4
+     - Code 5
+     - Largest error
+   * - tt
+     - 3.420 / 3.400 ns
+     - 3.585 / 3.581 ns
+     - 3.728 / 3.753 ns
+     - 0.678%
+   * - ss_cold
+     - 4.864 / 4.867 ns
+     - 4.992 / 4.993 ns
+     - 5.139 / 5.127 ns
+     - 0.224%
+   * - ff_hot
+     - 2.737 / 2.718 ns
+     - 2.923 / 2.899 ns
+     - 3.100 / 3.085 ns
+     - 0.811%
+   * - fs_cold
+     - 2.109 / 2.105 ns
+     - 2.310 / 2.306 ns
+     - 2.509 / 2.505 ns
+     - 0.183%
+   * - sf_hot
+     - 2.054 / 2.048 ns
+     - 2.224 / 2.238 ns
+     - 2.400 / 2.414 ns
+     - 0.596%
+
+These come from `signoff sim signoff/var_bank.toml yield_model --corner C
+--samples 2` on 2026-12-25, in the runs without mismatch: ss_cold on commit
+ff2810a, the other corners on commit 94cd2ee (the same bench). The model is
+within 10% of the transistors at every corner, as the specification requires.
 
 Power and leakage
 -----------------
@@ -333,7 +370,45 @@ The model chooses its own code by the trim procedure at Va 1.3 V and 125 C,
 and Vmin is the lowest swept Va (1.0 to 1.8 V in steps of 0.1 V) at which
 per-bit failure is under 1e-6 at that code, with every higher swept Va passing.
 
-YIELD_FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model's code
+     - Vmin, samples 1 and 2
+     - What fails below Vmin
+   * - tt
+     - 4
+     - 1.0 V, 1.0 V
+     - nothing down to 1.0 V
+   * - ss_cold
+     - 4
+     - 1.2 V, 1.2 V (limit 1.2 V, stretch 1.0 V)
+     - the periphery at 1.0 and 1.1 V
+   * - ff_hot
+     - 3
+     - 1.0 V, 1.0 V
+     - nothing down to 1.0 V
+   * - fs_cold
+     - 4
+     - 1.1 V, 1.1 V
+     - a read path edge at 1.0 V
+   * - sf_hot
+     - 4
+     - 1.0 V, 1.0 V
+     - nothing down to 1.0 V
+
+The figures come from the same runs, with mismatch (two fixed-seed samples at
+each corner; CI runs the samples at ss_cold only). At ss_cold the nearest
+mechanism above Vmin is the 0-read at 1.2 V (per-bit failure 1e-25 and 6e-34 in
+the two samples). At 1.0 and 1.1 V the periphery on Va stops working at ss,
+-40 C, before any cell margin runs out. At 1.0 V the sae gate does not lift
+sae within its pulse, and at 1.1 V a stage of the read path has no edge or dout
+does not follow the latch within 2 ns, so those levels fail outright. The 1.0 V stretch is therefore missed at ss_cold and fs_cold, and
+would need a faster periphery at low Va, not a better cell. The tt curve in
+bit_failure.png is drawn from a run made before the butterfly curves were held
+to the rails, and shows a false hold failure of 2e-14 at 1.4 V from one cell's
+open lobe.
 
 .. image:: bit_failure.png
 
