@@ -181,8 +181,9 @@ switch on clkb.
 
 These come from `signoff sim signoff/var_bank.toml yield_model --corner C
 --samples 2` on 2026-12-25, in the runs without mismatch: ss_cold on commit
-ff2810a, the other corners on commit 94cd2ee (the same bench). The model is
-within 10% of the transistors at every corner, as the specification requires.
+ff2810a, the other corners on commit 94cd2ee (the same bench). The CI run of
+commit 6eadb25 (2026-12-25) gave the same errors. The model is within 10% of
+the transistors at every corner, as the specification requires.
 
 Power and leakage
 -----------------
@@ -399,7 +400,8 @@ per-bit failure is under 1e-6 at that code, with every higher swept Va passing.
      - nothing down to 1.0 V
 
 The figures come from the same runs, with mismatch (two fixed-seed samples at
-each corner; CI runs the samples at ss_cold only). At ss_cold the nearest
+each corner; CI runs the samples at ss_cold only, and its run of commit 6eadb25
+gave 1.2 V in both). At ss_cold the nearest
 mechanism above Vmin is the 0-read at 1.2 V (per-bit failure 1e-25 and 6e-34 in
 the two samples). At 1.0 and 1.1 V the periphery on Va stops working at ss,
 -40 C, before any cell margin runs out. At 1.0 V the sae gate does not lift

@@ -161,7 +161,7 @@ and the test or run that covers it.
      - CI took 79 minutes before the extracted column.
      - high
      - The trim search runs the eight codes on one slice (code_slice) with the self-test's sequence, the whole-macro distinct words run at tt only, every transient uses KLU and the whole-macro benches a 2 ns step ceiling (design note "CI past its budget with the extracted column").
-     - CI time on a clean clone, in the README with the CPU table.
+     - CI time on a clean clone, in the README, with the CPU table in the design note: 77 minutes at commit 47bf026, 85 minutes at commit 6eadb25 with the yield model and the self-test flow in, over the 60-minute budget.
    * - L7
      - column_slice's loads for its 15 missing columns were placeholders.
      - medium

@@ -187,3 +187,39 @@ corner, sample count, code or row was dropped to get here. What is left to try
 is of the same kind as what was done: a search slice that shares more of its
 periphery, or fewer transistors per column in the slices, both of which move the
 search away from the macro it stands for.
+
+With the yield model and the self-test flow
+-------------------------------------------
+
+The CI run of commit 6eadb25 (`.ci/run` on a clean clone, 2026-12-25) was green
+in 85 minutes on 8 cores, `SIGNOFF PASS` for both configurations. The column
+took about 2 minutes, var_bank's rows 78 minutes (4,679 s) and its three faults
+6.7 minutes (401 s). The benches common with the run above took the same CPU
+time to within a few percent (macro_rw 175, trim 196, sense_margin 58 CPU
+minutes). The new ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - yield_model without mismatch: periphery and column at eight codes,
+       column_slice at codes 3, 4 and 5
+     - 5
+     - 21 (4.1 to 4.5 a run)
+   * - yield_model with mismatch at ss_cold: the arrays and block sweeps at
+       nine levels of Va and at 1.3 V and 125 C
+     - 2
+     - 31 (15.0 and 15.9)
+   * - bist_flow, two threads
+     - 1
+     - about 6 (4.9 minutes of wall time)
+   * - fault read_port_minimum_width: the two ss_cold samples of yield_model again
+     - 2
+     - about 30
+
+In all about 570 CPU-minutes, which is 71 minutes on 8 cores with no packing
+loss, so the 60-minute budget cannot be met with every row, corner and sample
+kept. The fault's rerun of vmin_model comes after every row and adds most of
+the 6.7 minutes at the end.

@@ -29,16 +29,17 @@ The column is drawn (layout/column.tcl) and every bench that holds it simulates
 its extraction, capacitance only; the periphery (control, row decoder, wordline
 drivers, sense delay, flip-flops) and the bitcell benches are schematic, which is
 why signoff's table says "on the schematic" for every row. All figures below come
-from one run of `.ci/run` on a clean clone of commit 47bf026 on 2026-12-24: green
-(exit 0) in 77 minutes on 8 cores, `SIGNOFF PASS column` and `SIGNOFF OPEN
-var_bank` with only the pending rows of the yield model and the self-test flow
-open. CI is over the 60-minute aim: the design note "CI past its budget with the
-extracted column" has the CPU table and what was tried.
+from one run of `.ci/run` on a clean clone of commit 6eadb25 on 2026-12-25:
+green (exit 0) in 85 minutes on 8 cores, `SIGNOFF PASS column` and `SIGNOFF
+PASS var_bank`, with nothing on the pending list. CI is over the 60-minute
+budget: the design note "CI past its budget with the extracted column" has the
+CPU table (about 570 CPU-minutes).
 
-| Row | Limit | Figure | Where | Column |
+| Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | column_function: bits not read back (4 compared a run) | 0 | 0 in each run | every corner at -40 C and 125 C | extracted |
 | DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 165 devices match | column | drawn |
+| column area | reported | 309.37 um2 (2.53 by 122.28 um) | column | drawn |
 | planted layout fault rbl_strap_left_off | caught | caught by lvs | column | drawn |
 | function_typical: bits not read back (512 compared) | 0 | 0 | tt | extracted |
 | function_corners: bits not read back (512 compared) | 0 | 0 in each of 10 runs | every corner at -40 C and 125 C | extracted |
@@ -46,28 +47,28 @@ extracted column" has the CPU table and what was tried.
 | dout_hold_across_writes (project): crossings outside reads | 0 | 0 in each run | as function_corners | extracted |
 | function_distinct_words (project) | 0 bits | 0 | tt | extracted |
 | trim_window: chosen code and neighbours failing | 0 | 0 at every corner; search window [1, 7], code 4 | every corner | extracted |
-| access_time: clk to dout after trim | at most 6 ns | 5.54 ns (6.396 ns before this issue) | ss_cold | extracted |
-| access time at the other corners (reported by the trim bench) | | 3.984, 3.092, 2.364, 2.246 ns | tt, ff_hot, fs_cold, sf_hot | extracted |
+| access_time: clk to dout after trim | at most 6 ns | 5.54 ns | ss_cold | extracted |
 | access_time_stretch | at most 3 ns | 5.54 ns, missed (stretch) | ss_cold | extracted |
 | power | at most 400 uW | 165.5 uW | tt | extracted |
-| sense margin at code 3, mean less 5 sigma (project) | above 0 | 0.576 to 0.686 ns | every corner, 50 samples | extracted |
-| droop margin at code 3, mean less 5 sigma (project) | above 0 | 439 to 799 mV | every corner, 50 samples | extracted |
-| floating_rbl_margin (project) | at least 100 mV | 622 mV | tt | schematic blocks |
 | write margin of a 0 and of a 1, mean less 5 sigma | at least 0.2 V | 0.643 V, 0.636 V | ss_cold, 50 samples | schematic cell |
 | write margins at fs_cold, mean less 5 sigma (project) | at least 0.15 V | 0.353 V, 0.346 V | fs_cold, 50 samples | schematic cell |
 | hold margin, q = 1 and q = 0 lobes, mean less 5 sigma | at least 0.15 V | 0.430 V, 0.433 V | ff_hot, 50 samples | schematic cell |
-| read current ratio at 5 sigma | goal met | 33,300 | ff_hot, 50 samples | schematic cell |
+| read current ratio at 5 sigma | at least 20 | 33,314 | ff_hot, 50 samples | schematic cell |
+| vmin_model: lowest Va with per-bit failure under 1e-6 | at most 1.2 V | 1.2 V in both samples, model's code 4 | ss_cold, 2 samples | model, extracted column |
+| vmin_model_stretch | at most 1.0 V | 1.2 V, missed (stretch) | ss_cold, 2 samples | model |
+| model_access_error: model against column_slice, codes 3 to 5 | at most 10% | 0.678, 0.224, 0.811, 0.183, 0.596% | tt, ss_cold, ff_hot, fs_cold, sf_hot | model against extracted column |
+| sense margin at code 3, mean less 5 sigma (project) | above 0 | 0.576 to 0.686 ns | every corner, 50 samples | extracted |
+| droop margin at code 3, mean less 5 sigma (project) | above 0 | 439 to 799 mV | every corner, 50 samples | extracted |
+| floating_rbl_margin (project) | at least 100 mV | 622 mV | tt | schematic blocks |
 | crossings (project): bits not read back | 0 | 0, 0, 0 | fs at -40 C, Va 1.3 V, Vmax 1.89 V; ss at 125 C; ff at -40 C, Va 1.8 V, Vmax 1.71 V | extracted |
 | address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.48 to 1.35 mV | every corner at -40 C and 125 C | extracted, in column_slice |
-| planted faults crossed_read_wordlines, trim_with_ce_low | caught | caught by address_steps and bist_failures | | |
 | bist_failures, bist_unknown_outputs | 0, 0 | 0, 0 | Icarus | |
-| model Vmin, model access error | | not built (pending) | | |
+| bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 ns; 0 | 0.6228 ns (slow Liberty), 0.2074 ns (fast Liberty), 0 | OpenROAD flow, sky130hd, 5% derate, 20 ns clock | routed |
+| planted faults crossed_read_wordlines, trim_with_ce_low, read_port_minimum_width | caught | caught by address_steps, bist_failures and vmin_model (1.4 V in both samples) | | |
 
-The self-test's flow through OpenROAD was added after that run. At commit
-a0e06b5, `signoff sim signoff/var_bank.toml bist_flow` gave a setup slack of
-0.6228 ns (slow Liberty corner), a hold slack of 0.2074 ns (fast Liberty corner)
-and no route violations on 2026-12-25, in about 4 minutes (design note "Self-test
-logic through the stock OpenROAD flow").
+var_bank has no feedback amplifier and no self-biased block (the sense delay
+is a switched current-starved chain with no bias generator), so no stability
+or start-up row applies.
 
 Access time is taken with din at 0 in the read cycles, since din switching at
 a read's edge lengthens the read (datasheet, section Operation).
