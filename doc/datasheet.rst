@@ -406,11 +406,15 @@ mechanism above Vmin is the 0-read at 1.2 V (per-bit failure 1e-25 and 6e-34 in
 the two samples). At 1.0 and 1.1 V the periphery on Va stops working at ss,
 -40 C, before any cell margin runs out. At 1.0 V the sae gate does not lift
 sae within its pulse, and at 1.1 V a stage of the read path has no edge or dout
-does not follow the latch within 2 ns, so those levels fail outright. The 1.0 V stretch is therefore missed at ss_cold and fs_cold, and
-would need a faster periphery at low Va, not a better cell. The tt curve in
-bit_failure.png is drawn from a run made before the butterfly curves were held
-to the rails, and shows a false hold failure of 2e-14 at 1.4 V from one cell's
-open lobe.
+does not follow the latch within 2 ns, so those levels fail outright. The
+1.0 V stretch is therefore missed at ss_cold and fs_cold, and would need a
+faster periphery at low Va, not a better cell.
+
+bit_failure.png draws the first sample of every corner and both samples at
+ss_cold, with the tt run repeated on commit 6eadb25. doc/plot_yield.py,
+doc/plot_access.py and doc/plot_margins.py draw the plots from the run folders
+named here. margins.png comes from the CI run of commit 47bf026, whose margin
+benches have not changed since.
 
 .. image:: bit_failure.png
 
