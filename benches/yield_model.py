@@ -191,11 +191,11 @@ def run_deck(env, name, lines, control):
 
 # block sweeps, transient
 
-def column_node(env, cell, node):
+def column_node(netlist_text, cell, node):
     """An inner net of the column, named as in its extraction or, when schematic, hierarchically."""
     extracted = f"{cell}_{node}"
-    text = env["netlist"].read_text()
-    return f"xcol.{extracted}" if f" {extracted} " in text or f" {extracted}\n" in text else f"xcol.{cell}.{node}"
+    found = f" {extracted} " in netlist_text or f" {extracted}\n" in netlist_text
+    return f"xcol.{extracted}" if found else f"xcol.{cell}.{node}"
 
 
 def pulse(start, stop, high):
@@ -230,13 +230,14 @@ def column_deck(env, name, temp, levels):
              f"itest xcol.rbl 0 pwl(0 0 {TEST_START_NS:g}n 0 {TEST_START_NS + 0.01:g}n {TEST_CURRENT:g} "
              f"{TEST_STOP_NS:g}n {TEST_CURRENT:g} {TEST_STOP_NS + 0.01:g}n 0)",
              f".param vmax = {env['vmax']:g}"]
+    netlist_text = env["netlist"].read_text()
     states = []
     for row in range(16):
         stored = 1 if row == 1 else 0
-        states.append(f"v({column_node(env, f'xcell{row}', 'q')})={'{vdd}' if stored else 0} "
-                      f"v({column_node(env, f'xcell{row}', 'qb')})={0 if stored else '{vdd}'}")
+        states.append(f"v({column_node(netlist_text, f'xcell{row}', 'q')})={'{vdd}' if stored else 0} "
+                      f"v({column_node(netlist_text, f'xcell{row}', 'qb')})={0 if stored else '{vdd}'}")
     lines.append(".ic " + " ".join(states))
-    master = column_node(env, "xsense", "m1")
+    master = column_node(netlist_text, "xsense", "m1")
     control = []
     for index, level in enumerate(levels):
         control += [f"alterparam vdd = {level:g}", "reset", "tran 0.02n 32n 0 0.1n",

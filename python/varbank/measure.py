@@ -14,29 +14,32 @@ def read_wrdata(path, count):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such wrdata file")
-
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * count:
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {2 * count}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 needed")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
+    numbered = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+                if line.split()]
+    table = numeric_table(path, numbered, 2 * count)
     scale = table[:, 0]
     for k in range(1, count):
         if not np.array_equal(table[:, 2 * k], scale):
             raise ValueError(f"{path}: vector {k + 1} has its own scale")
     return scale, [table[:, 2 * k + 1] for k in range(count)]
+
+
+def numeric_table(path, numbered_fields, width):
+    """Rows of `width` numbers from (line number, fields) pairs: two rows at least, every value finite."""
+    rows = []
+    for number, fields in numbered_fields:
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field in {' '.join(fields)!r}") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 needed")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    return table
 
 
 def _curve(x, y, name):

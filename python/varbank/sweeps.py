@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import numeric_table
+
 
 def read_table(path, count):
     """An ngspice wrdata file written with wr_singlescale and wr_vecnames: scale and `count` vectors.
@@ -13,25 +15,14 @@ def read_table(path, count):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such sweep file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
+    numbered = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+                if line.split()]
+    if not numbered:
         raise ValueError(f"{path}: empty sweep file")
-    header, rows = lines[0], lines[1:]
+    header = numbered[0][1]
     if len(header) != count + 1:
         raise ValueError(f"{path}: header names {len(header)} columns, expected {count + 1}")
-    table = []
-    for number, fields in enumerate(rows, start=2):
-        if len(fields) != count + 1:
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {count + 1}")
-        try:
-            table.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: non-numeric field in {' '.join(fields)!r}") from None
-    if len(table) < 2:
-        raise ValueError(f"{path}: {len(table)} data rows, at least 2 needed")
-    values = np.array(table)
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: non-finite value")
+    values = numeric_table(path, numbered[1:], count + 1)
     return values[:, 0], [values[:, column] for column in range(1, count + 1)]
 
 
