@@ -14,7 +14,7 @@ layout: build/column.gds
 
 build/column.mag: build/column.gds
 
-build/column.gds: layout/column.tcl
+build/column.gds: layout/column.tcl layout/draw.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
 
