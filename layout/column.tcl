@@ -444,6 +444,7 @@ for {set row 0} {$row < 16} {incr row} {
 set array_top [expr {$array_bottom + 16 * $cell_height}]
 # metal2 tracks: bitlines at minimum width between their vias, to keep rbl light
 set bitline_width 0.14
+place $shift_x 0.0 1
 foreach x [list $track_wbl $track_rbl $track_wblb] {
     track $x $bitline_width $array_bottom $array_top
 }

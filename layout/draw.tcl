@@ -156,12 +156,10 @@ proc poly_contact_x {x y} {
     li_pad $x $y x
 }
 
-
 # a metal2 track centred on x
 proc track {x width bottom top} {
     rect m2 [expr {$x - $width / 2.0}] $bottom [expr {$x + $width / 2.0}] $top
 }
-place $shift_x 0.0 1
 
 # Sense inverter s|rbl|va over s|rbl|vss, drawn from its pmos strip's top, rbl contacted midway
 # between the devices on the rbl track. The column and the sense delay's replica draw the same one.
