@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/var_bank.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout test verilog-test check signoff sim-% bist-flow yield-curves clean
+.PHONY: all netlists layout test verilog-test check signoff sim-% bist-flow yield-curves chip-samples model-check clean
 
 all: netlists
 
@@ -10,13 +10,22 @@ netlists:
 	$(PYTHON) circuits/generate.py
 	$(PYTHON) benches/generate.py
 
-layout: build/column.gds
+layout: build/column.gds build/sense_delay.gds
 
 build/column.mag: build/column.gds
 
+# magic exits 0 after an error in a script, so a missing GDS is the failure
 build/column.gds: layout/column.tcl layout/draw.tcl
 	mkdir -p build
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
+	test -f $@
+
+build/sense_delay.gds: layout/sense_delay.tcl layout/draw.tcl
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sense_delay.tcl
+	test -f $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
@@ -26,9 +35,9 @@ verilog-test:
 	iverilog -g2012 -Wall -s tb_var_bank -o build/verilog/tb_var_bank.vvp verilog/var_bank.v tests/verilog/tb_var_bank.sv
 	vvp -n build/verilog/tb_var_bank.vvp
 
-# the typical whole-macro runs, one at a time for memory
-check: netlists
-	signoff sim $(CONFIG) macro_rw macro_words --corner tt -j 1
+# the typical write and read-back of the whole macro, on the drawn layouts
+check: netlists layout
+	signoff sim $(CONFIG) macro_rw --corner tt --at temp=27
 
 signoff: netlists
 	signoff run $(CONFIG)
@@ -47,6 +56,17 @@ yield-curves: netlists layout
 	for corner in $(YIELD_CORNERS); do \
 		signoff sim $(CONFIG) yield_model --corner $$corner --samples 2 --out build/ym_$$corner || exit 1; \
 	done
+
+# chip samples: the whole macro with every device its own mismatch draw, checkerboard and inverse
+# at ss_cold at the nominal code and both neighbours, three samples each, about 3 GB a run
+CHIP_CODES := 2,3,4
+chip-samples: netlists layout
+	signoff sim $(CONFIG) chip_rw --corner ss_cold --samples 3 --at code=$(CHIP_CODES) -j 3 --out build/chip_samples
+
+# the yield model against 50 capture samples at ss_cold: margin at its Vmin, wrong reads where it
+# predicts 0.1 to 0.5 a read
+model-check: netlists layout
+	$(PYTHON) benches/model_check.py --out build/model_check
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the generated benches: macro_rw.sp, macro_words.sp, cross_rw.sp, addr_steps.sp, column_rw.sp and
-sense_margin.sp."""
+"""Types out the generated benches: macro_rw.sp, macro_words.sp, cross_rw.sp, addr_steps.sp, column_rw.sp,
+capture.sp and chip_rw.sp."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -8,9 +8,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
+from varbank import capture as capture_reads  # noqa: E402
 from varbank.column import ROWS as COLUMN_ROWS, column_pins, column_rw_cycles  # noqa: E402
 from varbank.netlist import instances, path_between, pins  # noqa: E402
-from varbank.patterns import (BITS, EDGE_NS, NOMINAL_CODE, address_step_cycles, clock_rise_ns,  # noqa: E402
+from varbank.patterns import (BITS, NOMINAL_CODE, address_step_cycles, clock_rise_ns,  # noqa: E402
                               cross_rw_cycles, macro_rw_cycles, macro_words_cycles, stop_ns)
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
 
@@ -51,11 +52,11 @@ def ending(stop, saved, data_file, ceiling_ns=None):
 WHOLE_MACRO_CEILING_NS = 2.0
 
 
-def whole_macro(title, cycles, saved_extra, stop, data_file):
+def whole_macro(title, cycles, saved_extra, stop, data_file, trims=None):
     din = [f"din{bit}" for bit in range(BITS)]
     dout = [f"dout{bit}" for bit in range(BITS)]
     lines = [title, *includes(("control", "row_decoder", "var_bank")), GENERATED, ""]
-    lines += supplies() + access_pins(cycles, din) + trim_pins(NOMINAL_CODE)
+    lines += supplies() + access_pins(cycles, din) + (trims or trim_pins(NOMINAL_CODE))
     lines += ["", f"xdut clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax 0 var_bank", ""]
     lines += [f"c{name} {name} 0 10f" for name in dout]
     saved = "v(va) " + " ".join(f"v({name})" for name in dout) + saved_extra
@@ -70,6 +71,17 @@ def macro_rw():
     cycles = macro_rw_cycles()
     return whole_macro("var_bank checkerboard and inverse written and read back, then the clock stopped",
                        cycles, " i(vva) i(vvm)", stop_ns(cycles), "macro_rw.txt")
+
+
+def chip_rw():
+    """macro_rw at the trim code given by the parameter code, for chip samples with mismatch."""
+    cycles = macro_rw_cycles()
+    trims = ["* trim code from the parameter code, one bit a pin"]
+    for bit in range(3):
+        level = f"floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})"
+        trims += [f"vtrim{bit} trim{bit}_s 0 {{vdd*({level})}}", f"rtrim{bit} trim{bit}_s trim{bit} 1k"]
+    return whole_macro("var_bank checkerboard and inverse written and read back at a given trim code",
+                       cycles, "", clock_rise_ns(len(cycles)), "chip_rw.txt", trims)
 
 
 def macro_words():
@@ -107,12 +119,6 @@ def column_rw():
     return "\n".join(lines + ending(clock_rise_ns(len(cycles)), "v(va) v(q)", "column_rw.txt")) + "\n"
 
 
-SENSE_CODE = NOMINAL_CODE - 1
-READ_STARTS_NS = (2.0, 20.0)
-READ_PHASE_NS = 8.0
-SENSE_STOP_NS = 29.0
-
-
 def block_lines(block, source, target, nets=None, side_inputs=()):
     """Gates of a block from net source to net target, copied with vss as ground and nets renamed."""
     text = (HERE.parent / "circuits" / f"{block}.spice").read_text()
@@ -137,15 +143,6 @@ def idle_row_gate(net):
     return " ".join(["xload_rd", *(rename.get(word, word) for word in gate[1:])])
 
 
-def ramp(points):
-    """PWL text of a 0/1 waveform given as (time in ns, level), with 100 ps edges."""
-    text, level = ["0 0"] if points[0][1] == 0 else ["0 {vdd}"], points[0][1]
-    for time, new in points[1:]:
-        text += [f"{time:g}n {'{vdd}' if level else '0'}", f"{time + EDGE_NS:g}n {'{vdd}' if new else '0'}"]
-        level = new
-    return " ".join(text)
-
-
 def copied_load(net, instance, count, label):
     """One instance on net, and a current-controlled source that draws its current count - 1 more times.
 
@@ -158,100 +155,88 @@ def copied_load(net, instance, count, label):
             f"f{name} {net} 0 v{name} {count - 1}"]
 
 
-def sense_margin():
+def capture():
     circuit = circuit_generator()
     others = circuit.COLUMNS - 1
     across_ff = circuit.ACROSS_COLUMN_FF * circuit.COLUMNS
     read_wordline_ff = circuit.WORDLINE_FF + circuit.missing_wordline_ff("rwl")
-    zero_read, one_read = READ_STARTS_NS
-    write_ns = zero_read + READ_PHASE_NS + 2.0
+    sequence = capture_reads.reads()
+    changes = [capture_reads.input_change_ns(index) for index in range(len(sequence))]
+    stop = capture_reads.stop_ns(len(sequence))
+    rows = (capture_reads.ZERO_ROW, capture_reads.ONE_ROW)
 
-    phase = [(0.0, 1)]
-    for start in READ_STARTS_NS:
-        phase += [(start, 0), (start + READ_PHASE_NS, 1)]
-    rwl_ports = " ".join(["rwl0"] + ["0"] * others)
-    wwl_ports = " ".join(["wwl0"] + ["0"] * others)
-    lines = [f"sense_margin: one column's 0-read and 1-read with sae at trim code {SENSE_CODE}",
+    rwl_ports = " ".join(f"rwl{row}" if row in rows else "0" for row in range(circuit.ROWS))
+    wwl_ports = " ".join(["0"] * circuit.ROWS)
+    lines = ["capture: one column read at every trim code, each read starting with dout opposite",
              GENERATED, "",
              "vva va 0 {vdd}", "vvm vmax 0 {vmax}", "",
-             "* read phase as in control, from a source with 100 ps edges",
-             f"vrdb rdb 0 pwl({ramp(phase)})",
+             "* read phases as in control, from a source with 100 ps edges",
+             f"vrdb rdb 0 pwl({capture_reads.read_phase_points(len(sequence))})",
              *control_lines("rdb", "rd"),
-             *control_lines("rdb", "pre_b"), "",
-             "* selected row gate and its read wordline driver",
-             *block_lines("row_decoder", "rd", "rin0", nets={"pl0": "va", "ph0": "va"},
-                          side_inputs=("pl0", "ph0")),
-             "xrwd0 rin0 rinb0 rwl0 va vmax 0 wl_driver",
-             f"* wordline wire and the read-port gates of the other {others} columns",
-             f"crwl rwl0 0 {read_wordline_ff:.2f}f", "",
-             *copied_load("rd", idle_row_gate("{net}"), others,
-                          f"the other {others} row gates on rd, the high-pair predecode input low")]
+             *control_lines("rdb", "pre_b"), ""]
 
-    lines += ["", f"* sense delay at the lower neighbour of the nominal code {NOMINAL_CODE}"]
-    lines += trim_pins(SENSE_CODE)
+    lines += ["* row 0 stores 0 and row 1 stores 1, each selected by its low predecoded line"]
+    for row in rows:
+        levels = [int(read.row == row) for read in sequence]
+        lines += [f"vpl{row} pl{row}_s 0 pwl({capture_reads.step_points(levels, changes)})",
+                  f"rpl{row} pl{row}_s pl{row} 1k",
+                  *block_lines("row_decoder", "rd", f"rin{row}", nets={"ph0": "va"}, side_inputs=(f"pl{row}", "ph0")),
+                  f"xrwd{row} rin{row} rinb{row} rwl{row} va vmax 0 wl_driver",
+                  f"* wordline wire and the read-port gates of the other {others} columns",
+                  f"crwl{row} rwl{row} 0 {read_wordline_ff:.2f}f"]
+    lines += ["", *copied_load("rd", idle_row_gate("{net}"), circuit.ROWS - len(rows),
+                               f"the other {circuit.ROWS - len(rows)} row gates on rd, the high-pair predecode input low"),
+              ""]
+
+    lines += ["* sense delay, its trim pins stepped between reads"]
+    for bit in range(3):
+        levels = [(read.code >> bit) & 1 for read in sequence]
+        lines += [f"vtrim{bit} trim{bit}_s 0 pwl({capture_reads.step_points(levels, changes)})",
+                  f"rtrim{bit} trim{bit}_s trim{bit} 1k"]
     lines += ["xdelay rd trim0 trim1 trim2 sae_raw va vmax 0 sense_delay", "",
               "* sae gated by rd as in control",
               *control_lines("sae_raw", "sae"), "",
-              "* column under test, row 0 selected, the others storing 0 so that their ports leak",
-              f"xcol {wwl_ports} {rwl_ports} d we_en pre_b sae q va 0 column",
+              "* column under test, no write in the run",
+              f"xcol {wwl_ports} {rwl_ports} 0 0 pre_b sae q va 0 column",
               "cq q 0 10f", "",
               *copied_load("sae", "xload_sae va {net} sq va 0 sense_latch", others,
                            f"the sense latches of the other {others} columns"),
               *copied_load("pre_b", "xload_pre va {net} va va sky130_fd_pr__pfet_01v8 w=1 l=0.15 "
                            "ad=0.29 as=0.29 pd=2.58 ps=2.58", others,
                            f"the precharge gates of the other {others} columns"),
-              "* sae and pre_b wire across the array",
-              f"csae sae 0 {across_ff:.2f}f", f"cpreb pre_b 0 {across_ff:.2f}f", ""]
+              f"* wire of the other {others} columns as extracted, and across the array",
+              f"csae sae 0 {others * circuit.column_wire_ff('sae') + across_ff:.2f}f",
+              f"cpreb pre_b 0 {others * circuit.column_wire_ff('pre_b') + across_ff:.2f}f", ""]
 
-    lines += ["* a 1 written into row 0 between the reads",
-              f"vdin d_s 0 pwl({ramp([(0.0, 0), (write_ns - 1.0, 1)])})",
-              "rdin d_s d 1k",
-              f"vwe we_en_s 0 pwl({ramp([(0.0, 0), (write_ns, 1), (write_ns + 5.0, 0)])})",
-              "rwe we_en_s we_en 1k",
-              f"vwwl wwl0 0 pwl(0 0 {write_ns + 1.0:g}n 0 {write_ns + 1.0 + EDGE_NS:g}n {{vmax}} "
-              f"{write_ns + 4.0:g}n {{vmax}} {write_ns + 4.0 + EDGE_NS:g}n 0)", ""]
-
-    cells = [f"v(xcol.xcell{row}.q)=0 v(xcol.xcell{row}.qb)={{vdd}}" for row in range(circuit.ROWS)]
-    latches = ["v(xcol.xsense.n1)=0 v(xcol.xsense.n2)={vdd}"]
-    latches += ["v(xload_sae.n1)={vdd} v(xload_sae.n2)=0"]
-    lines += ["* every cell stores 0, the load latch holds the 1 that it captures again",
-              ".ic " + cells[0], *(f"+ {text}" for text in cells[1:] + latches), ""]
+    cells = [f"v(xcol.xcell{row}.q)={'{vdd}' if row == capture_reads.ONE_ROW else 0} "
+             f"v(xcol.xcell{row}.qb)={0 if row == capture_reads.ONE_ROW else '{vdd}'}" for row in range(circuit.ROWS)]
+    lines += ["* every cell stores 0 but row 1, so that 15 read ports leak in a 1-read",
+              ".ic " + cells[0], *(f"+ {text}" for text in cells[1:]), ""]
 
     lines += ["* rbl held through 1 ohm for the dc sweep of the trip only, open in the transient",
               "vforce force 0 0",
               "rforce force xcol.rbl 1e15", ""]
 
-    lines += [".save v(va) v(sae) v(xcol.rbl) v(xcol.xsense.s)",
-              ".control",
-              "* The trip is this sample's own, from a dc sweep of the column's rbl. The 0-read's rbl falls",
-              "* faster than the sense inverter follows, so the rbl level at the inverter's flip in the read",
-              "* lies far below the trip and is printed only for reference.",
-              "* Steps of 10 mV move the interpolated trip by less than 0.1 mV against steps of 1 mV.",
+    saved = "v(va) v(rd) v(sae) v(xcol.xsense.saeb) v(xcol.rbl) v(xcol.xsense.m2) v(q) v(xdelay.rbl)"
+    lines += [".control",
+              "set num_threads=1",
               "alter rforce = 1",
-              "let va_dc = @vva[dc]",
-              "let half_dc = 0.5*va_dc",
-              "let sweep_low = 0.25*va_dc",
-              "let sweep_high = 0.85*va_dc",
-              "dc vforce $&sweep_low $&sweep_high 10m",
-              "meas dc trip_dc when v(xcol.xsense.s)=$&half_dc fall=1",
-              'set trip_text = "$&trip_dc"',
+              "let sweep_low = 0.25*@vva[dc]",
+              "let sweep_high = 0.85*@vva[dc]",
+              "save v(xcol.xsense.s)",
+              "dc vforce $&sweep_low $&sweep_high 5m",
+              "wrdata capture_trip.txt v(xcol.xsense.s)",
               "alter rforce = 1e15", "",
-              f"tran 10p {SENSE_STOP_NS:g}n 0 50p",
-              "let half = 0.5*v(va)[0]",
-              "let trip_v = $trip_text", "",
-              "* 0-read",
-              f"meas tran t_trip when v(xcol.rbl)=$trip_text fall=1 from={zero_read:g}n",
-              f"meas tran t_sae0 when v(sae)=$&half rise=1 from={zero_read:g}n",
-              f"meas tran rbl_at_flip_v find v(xcol.rbl) when v(xcol.xsense.s)=$&half rise=1 from={zero_read:g}n",
-              "let sense_margin_ns = 1e9*(t_sae0 - t_trip)", "",
-              "* 1-read",
-              f"meas tran rbl_sae1 find v(xcol.rbl) when v(sae)=$&half rise=1 from={one_read:g}n",
-              "let droop_margin_mv = 1000*(rbl_sae1 - trip_v)", "",
-              "print sense_margin_ns droop_margin_mv trip_v rbl_at_flip_v",
+              f"save {saved}",
+              # Truncation error at trtol 1 sets the step: the margins come within 7 ps of a
+              # 0.025 ns ceiling at the default trtol for 0.4 of its CPU, where a 0.05 ns ceiling
+              # alone was 10 to 17 ps off (fs_cold, -40 C, sample 1).
+              "option trtol=1",
+              f"tran 0.1n {stop:g}n 0 0.25n",
+              f"wrdata capture.txt {saved}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
-
 
 if __name__ == "__main__":
     (HERE / "macro_rw.sp").write_text(macro_rw())
@@ -259,4 +244,5 @@ if __name__ == "__main__":
     (HERE / "addr_steps.sp").write_text(addr_steps())
     (HERE / "cross_rw.sp").write_text(cross_rw())
     (HERE / "column_rw.sp").write_text(column_rw())
-    (HERE / "sense_margin.sp").write_text(sense_margin())
+    (HERE / "capture.sp").write_text(capture())
+    (HERE / "chip_rw.sp").write_text(chip_rw())

@@ -1,83 +1,65 @@
-sense_delay_codes: sense-enable delay against trim code
+sense_delay_codes: sense-enable delay at each trim code, from the read phase to sae_raw
+.include $ROOT/circuits/gates.spice
 
 vva va 0 {vdd}
 vvm vmax 0 {vmax}
-vstart start_s 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
 
-* one delay line a code, each fed through its own 1 kohm; trim pins are static
-.subckt code_line start_s code0 code1 code2 sae_raw va vmax
-rstart start_s start 1k
-xdelay start code0 code1 code2 sae_raw va vmax 0 sense_delay
-* sae gate and 16 um of wire
-cload sae_raw 0 5f
-.ends code_line
+* read phase as in control, from a source with 100 ps edges
+vrdb rdb 0 pulse({vdd} 0 1n 100p 100p 10n 20n)
+xrdi rdb rd va 0 inv_x8
+* the 16 row gates and the wire that rd drives besides the sense delay and the sae gate
+crd rd 0 55f
 
-x0 start_s 0  0  0  sae0 va vmax code_line
-x1 start_s va 0  0  sae1 va vmax code_line
-x2 start_s 0  va 0  sae2 va vmax code_line
-x3 start_s va va 0  sae3 va vmax code_line
-x4 start_s 0  0  va sae4 va vmax code_line
-x5 start_s va 0  va sae5 va vmax code_line
-x6 start_s 0  va va sae6 va vmax code_line
-x7 start_s va va va sae7 va vmax code_line
+* static trim pins, one transient a code
+.param bit0=0 bit1=0 bit2=0
+vc0 code0_s 0 {bit0*vdd}
+rc0 code0_s code0 1k
+vc1 code1_s 0 {bit1*vdd}
+rc1 code1_s code1 1k
+vc2 code2_s 0 {bit2*vdd}
+rc2 code2_s code2 1k
 
-.save v(va) v(x0.start) v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7)
-.tran 10p 15n 0 50p
+xdelay rd code0 code1 code2 sae_raw va vmax 0 sense_delay
 
+* sae gate as in control, sae loaded with 16 sense latches and the wire across the array
+xsan sae_raw rd saeb va 0 nand2_skew
+xsai saeb sae va 0 inv_skew
+csae sae 0 180f
+
+.save v(va) v(rd) v(sae_raw)
 .control
-run
-let half = 0.5*v(va)[0]
-meas tran t_start when v(x0.start)=$&half rise=1
-meas tran t_stop when v(x0.start)=$&half fall=1
-meas tran t0 when v(sae0)=$&half rise=1
-meas tran t1 when v(sae1)=$&half rise=1
-meas tran t2 when v(sae2)=$&half rise=1
-meas tran t3 when v(sae3)=$&half rise=1
-meas tran t4 when v(sae4)=$&half rise=1
-meas tran t5 when v(sae5)=$&half rise=1
-meas tran t6 when v(sae6)=$&half rise=1
-meas tran t7 when v(sae7)=$&half rise=1
-meas tran tf0 when v(sae0)=$&half fall=1
-meas tran tf7 when v(sae7)=$&half fall=1
-let delay_code0_ns = 1e9*(t0 - t_start)
-let delay_code1_ns = 1e9*(t1 - t_start)
-let delay_code2_ns = 1e9*(t2 - t_start)
-let delay_code3_ns = 1e9*(t3 - t_start)
-let delay_code4_ns = 1e9*(t4 - t_start)
-let delay_code5_ns = 1e9*(t5 - t_start)
-let delay_code6_ns = 1e9*(t6 - t_start)
-let delay_code7_ns = 1e9*(t7 - t_start)
-let fall_code0_ns = 1e9*(tf0 - t_stop)
-let fall_code7_ns = 1e9*(tf7 - t_stop)
+let delay = vector(8)
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+  tran 10p 5n 0 50p
+  let half = 0.5 * v(va)[0]
+  meas tran t_rd when v(rd)=$&half rise=1
+  meas tran t_sae when v(sae_raw)=$&half rise=1
+  let this_delay = 1e9 * (t_sae - t_rd)
+  set delay_text = "$&this_delay"
+  setplot const
+  let delay[$code] = $delay_text
+end
 
-* smallest and largest step, min(a, b) = (a + b - |a - b|)/2
-let s1 = delay_code1_ns - delay_code0_ns
-let s2 = delay_code2_ns - delay_code1_ns
-let s3 = delay_code3_ns - delay_code2_ns
-let s4 = delay_code4_ns - delay_code3_ns
-let s5 = delay_code5_ns - delay_code4_ns
-let s6 = delay_code6_ns - delay_code5_ns
-let s7 = delay_code7_ns - delay_code6_ns
-let lo = s1
-let hi = s1
-let lo = (lo + s2 - abs(lo - s2))/2
-let hi = (hi + s2 + abs(hi - s2))/2
-let lo = (lo + s3 - abs(lo - s3))/2
-let hi = (hi + s3 + abs(hi - s3))/2
-let lo = (lo + s4 - abs(lo - s4))/2
-let hi = (hi + s4 + abs(hi - s4))/2
-let lo = (lo + s5 - abs(lo - s5))/2
-let hi = (hi + s5 + abs(hi - s5))/2
-let lo = (lo + s6 - abs(lo - s6))/2
-let hi = (hi + s6 + abs(hi - s6))/2
-let lo = (lo + s7 - abs(lo - s7))/2
-let hi = (hi + s7 + abs(hi - s7))/2
-let step_min_ns = lo
-let step_max_ns = hi
-let step_mean_ns = (delay_code7_ns - delay_code0_ns)/7
-
+let delay_code0_ns = delay[0]
+let delay_code1_ns = delay[1]
+let delay_code2_ns = delay[2]
+let delay_code3_ns = delay[3]
+let delay_code4_ns = delay[4]
+let delay_code5_ns = delay[5]
+let delay_code6_ns = delay[6]
+let delay_code7_ns = delay[7]
+let step = delay[1,7] - delay[0,6]
+let step_min_ns = vecmin(step)
+let step_max_ns = vecmax(step)
 print delay_code0_ns delay_code1_ns delay_code2_ns delay_code3_ns
 print delay_code4_ns delay_code5_ns delay_code6_ns delay_code7_ns
-print step_min_ns step_max_ns step_mean_ns fall_code0_ns fall_code7_ns
+print step_min_ns step_max_ns
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import importlib.util
 import math
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,8 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from varbank import measure, model, sweeps, trim, waveform  # noqa: E402
-from varbank.patterns import PERIOD_NS, Cycle, clock_rise_ns  # noqa: E402
+from varbank import macro, measure, model, sweeps, trim, waveform  # noqa: E402
+from varbank.netlist import path_between  # noqa: E402
+from varbank.patterns import NOMINAL_CODE, PERIOD_NS, Cycle, clock_rise_ns  # noqa: E402
 from varbank.readback import score  # noqa: E402
 from varbank.spice import BenchError, environment, preamble, run_ngspice, transient  # noqa: E402
 from varbank.stimulus import access_pins, trim_pins  # noqa: E402
@@ -27,6 +29,9 @@ WORKERS = 2
 # each cell carries its own write driver
 DRAWS = 64
 WRITE_DRAWS = DRAWS // 2
+# With mismatch on, every transistor carries its own model cards of about 1 MB. 64 sense delays
+# with their sae gates held 2.8 GB, so the replica array draws the 50 that a sigma needs.
+DELAY_DRAWS = 50
 # the rbl grid of the read-port sweeps
 RBL_START, RBL_STOP, RBL_STEP = 0.2, 1.8, 0.04
 # sense trips are looked for between these shares of va
@@ -40,6 +45,27 @@ RWL_ON = 0.9
 # test current drawn from the precharged rbl to weigh its capacitance
 TEST_CURRENT = 10e-6
 TEST_START_NS, TEST_STOP_NS = 2.5, 4.5
+# Column deck reads, times from the end of precharge. Each read takes rbl to 0, and at ss_cold,
+# Va 1.2 V, a 1.9 ns precharge brought it back only to 0.90 V, so every read gets 10 ns of it.
+COLUMN_PRECHARGE_NS = 10.0
+COLUMN_RWL_NS, COLUMN_SAE_NS, COLUMN_READ_NS = 0.4, 4.4, 6.4
+# Latch array timing. sae pulses with rbl precharged, so that every slave holds a 1, and its rising
+# edge is the periphery deck's own, so that each latch's saeb falls as in the macro. rbl then falls.
+LATCH_SAE_NS = 0.3
+SAE_BEFORE_NS, SAE_AFTER_NS = 0.3, 0.9
+LATCH_SAE_FALL_NS = 1.8
+LATCH_FALL_NS = 2.5
+LATCH_FALL_POINTS = 24
+# time allowed for a master to resolve once rbl has reached the bottom of the port sweep
+RESOLVE_NS = 3.0
+# replica array, rd from the periphery deck's own edge, resampled, then held
+RD_BEFORE_NS, RD_AFTER_NS = 0.3, 0.7
+RD_START_NS = 0.5
+# points of a resampled rd or sae edge
+EDGE_POINTS = 16
+SAE_SLACK_NS = 2.0
+# transient steps of the arrays, fine enough that edges interpolate to a few ps
+ARRAY_STEP_NS = 0.02
 
 
 def generator():
@@ -54,12 +80,45 @@ LOADS = generator()
 
 def sample_run(env):
     """Mismatch is drawn only in signoff's sample runs, whose header switches it on."""
-    text = env["header"].read_text()
-    if "MC_MM_SWITCH=1" in text.replace(" ", ""):
+    text = env["header"].read_text().replace(" ", "")
+    if "MC_MM_SWITCH=1" in text:
         return True
-    if "MC_MM_SWITCH=0" in text.replace(" ", ""):
+    if "MC_MM_SWITCH=0" in text:
         return False
     raise BenchError(f"{env['header']}: no MC_MM_SWITCH setting")
+
+
+def array_env(env):
+    """The environment of the arrays, which draw mismatch in every run, since their spread is the model.
+
+    A sample run's header already switches mismatch on. Otherwise a copy of the header does,
+    with the run's own fixed seed.
+    """
+    if sample_run(env):
+        return env
+    text = env["header"].read_text()
+    switched, count = re.subn(r"(MC_MM_SWITCH\s*=\s*)0\b", r"\g<1>1", text)
+    if count != 1:
+        raise BenchError(f"{env['header']}: {count} MC_MM_SWITCH settings, expected one")
+    if not re.search(r"^\.option.*\bseed\s*=\s*\d+", text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{env['header']}: no fixed seed for the arrays' mismatch")
+    path = env["folder"] / "header_arrays.spice"
+    path.write_text(switched)
+    return {**env, "header": path}
+
+
+def codes_at(codes, level):
+    """The codes run at one level: codes is a list for every level or a dict by level."""
+    return codes[level] if isinstance(codes, dict) else codes
+
+
+def pwl_vector(points):
+    """An ngspice vector for alter @source[pwl], from (time in s, volts) pairs."""
+    return "[ " + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + " ]"
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
 # block sweeps, direct current
@@ -84,24 +143,6 @@ def read_port_deck(env, name, temp, levels):
                     "alter vrwl dc = 0",
                     f"dc vrbl {RBL_START:g} {RBL_STOP:g} {RBL_STEP:g}",
                     f"wrdata {name}_leak{index}.txt {currents}"]
-    run_deck(env, name, lines, control)
-
-
-def trip_deck(env, name, temp, levels):
-    """Sense trip of DRAWS sense latches: the rbl level where the sense inverter's output crosses va/2.
-
-    sae is held high, so that the master is closed and only the sense inverter follows rbl. With
-    the master open, every point where a latch's three stages are in transition needed gmin stepping.
-    """
-    lines = [preamble(f"sense trips of {DRAWS} latches", env, temp, ["sense_latch"], FOLDERS),
-             f"vva va 0 {levels[0]:g}", "vin in 0 0"]
-    for latch in range(DRAWS):
-        lines.append(f"xl{latch} in va q{latch} va 0 sense_latch")
-    outputs = " ".join(f"v(xl{latch}.s)" for latch in range(DRAWS))
-    control = []
-    for index, level in enumerate(levels):
-        control += [f"alter vva dc = {level:g}", f"dc vin {TRIP_HIGH * level:.3f} {TRIP_LOW * level:.3f} -0.01",
-                    f"wrdata {name}{index}.txt {outputs}"]
     run_deck(env, name, lines, control)
 
 
@@ -198,8 +239,33 @@ def column_node(netlist_text, cell, node):
     return f"xcol.{extracted}" if found else f"xcol.{cell}.{node}"
 
 
-def pulse(start, stop, high):
-    return f"pwl(0 0 {start:g}n 0 {start + 0.1:g}n {high} {stop:g}n {high} {stop + 0.1:g}n 0)"
+def pulses(windows, high):
+    """A pwl low but in each (start, stop) window in ns, with 100 ps edges."""
+    points = ["0 0"]
+    for start, stop in windows:
+        points += [f"{start:g}n 0", f"{start + 0.1:g}n {high}", f"{stop:g}n {high}", f"{stop + 0.1:g}n 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def column_reads():
+    """Ends of precharge of the column deck's three reads in ns, and the deck's stop."""
+    first = TEST_STOP_NS + 0.5 + COLUMN_PRECHARGE_NS
+    starts = [first + read * (COLUMN_READ_NS + COLUMN_PRECHARGE_NS) for read in range(3)]
+    return starts, starts[-1] + COLUMN_READ_NS + 1.5
+
+
+def sae_gate(source, target, tag="copy", rd="va", ground="0"):
+    """The control block's sae gate from source to target, read from circuits/control.spice.
+
+    Instances and inner nets take the suffix _tag, and the gate's read-phase input goes to rd.
+    """
+    text = (ROOT / "circuits" / "control.spice").read_text()
+    rename = {"sae_raw": source, "sae": target, "rd": rd, "va": "va", "vss": ground}
+    lines = []
+    for words in path_between(text, "control", "sae_raw", "sae", side_inputs=("rd",)):
+        nets = [rename.get(net, f"{net}_{tag}") for net in words[1:-1]]
+        lines.append(" ".join([f"{words[0]}_{tag}", *nets, words[-1]]))
+    return lines
 
 
 def column_deck(env, name, temp, levels):
@@ -212,21 +278,21 @@ def column_deck(env, name, temp, levels):
     span = LOADS.ACROSS_COLUMN_FF * LOADS.COLUMNS
     sae_load = span + LOADS.missing_columns_ff("sae")
     rows = ["rwl0", "rwl1"] + ["0"] * 14
+    starts, stop = column_reads()
+    reads = [(start, start + COLUMN_READ_NS) for start in starts]
+    wordlines = [[(start + COLUMN_RWL_NS, end) for start, end in reads[index::2]] for index in (0, 1)]
     lines = [preamble("extracted column: rbl capacitance and sense latch delay", env, temp,
-                      ["column", "nand2_x2", "inv_x8"], FOLDERS),
+                      ["column", "control"], FOLDERS),
              f".param vdd = {levels[0]:g}",
              "vva va 0 {vdd}", f"vvmax vmax 0 {env['vmax']:g}", "vd d 0 0", "vwe we_en 0 0",
              f"xcol {' '.join(['0'] * 16)} {' '.join(rows)} d we_en pre_b sae q va 0 column", "cq q 0 10f",
-             "vpre pre_s 0 pwl(0 0 2n 0 2.1n {vdd} 5n {vdd} 5.1n 0 7n 0 7.1n {vdd} 13.5n {vdd} 13.6n 0"
-             " 15.5n 0 15.6n {vdd} 22n {vdd} 22.1n 0 24n 0 24.1n {vdd})",
+             f"vpre pre_s 0 {pulses([(2.0, TEST_STOP_NS + 0.5), *reads], '{vdd}')}",
              "rpre pre_s pre_b 1k",
-             "vrwl0 rwl0_s 0 pwl(0 0 7.5n 0 7.6n {vmax} 13.5n {vmax} 13.6n 0 24.5n 0 24.6n {vmax} 30.5n {vmax} 30.6n 0)",
-             "rrwl0 rwl0_s rwl0 1k",
-             f"vrwl1 rwl1_s 0 {pulse(16, 22, '{vmax}')}", "rrwl1 rwl1_s rwl1 1k",
-             "vsae sae_s 0 pwl(0 0 11.5n 0 11.6n {vdd} 13.5n {vdd} 13.6n 0 20n 0 20.1n {vdd} 22n {vdd} 22.1n 0"
-             " 28.5n 0 28.6n {vdd} 30.5n {vdd} 30.6n 0)",
+             f"vrwl0 rwl0_s 0 {pulses(wordlines[0], '{vmax}')}", "rrwl0 rwl0_s rwl0 1k",
+             f"vrwl1 rwl1_s 0 {pulses(wordlines[1], '{vmax}')}", "rrwl1 rwl1_s rwl1 1k",
+             f"vsae sae_s 0 {pulses([(start + COLUMN_SAE_NS, end) for start, end in reads], '{vdd}')}",
              "rsae sae_s sae_in 1k",
-             "xsan sae_in va saeb va 0 nand2_x2", "xsai saeb sae va 0 inv_x8", f"csae sae 0 {sae_load:.2f}f",
+             *sae_gate("sae_in", "sae"), f"csae sae 0 {sae_load:.2f}f",
              f"itest xcol.rbl 0 pwl(0 0 {TEST_START_NS:g}n 0 {TEST_START_NS + 0.01:g}n {TEST_CURRENT:g} "
              f"{TEST_STOP_NS:g}n {TEST_CURRENT:g} {TEST_STOP_NS + 0.01:g}n 0)",
              f".param vmax = {env['vmax']:g}"]
@@ -237,11 +303,94 @@ def column_deck(env, name, temp, levels):
         states.append(f"v({column_node(netlist_text, f'xcell{row}', 'q')})={'{vdd}' if stored else 0} "
                       f"v({column_node(netlist_text, f'xcell{row}', 'qb')})={0 if stored else '{vdd}'}")
     lines.append(".ic " + " ".join(states))
-    master = column_node(netlist_text, "xsense", "m1")
     control = []
     for index, level in enumerate(levels):
-        control += [f"alterparam vdd = {level:g}", "reset", "tran 0.02n 32n 0 0.1n",
-                    f"wrdata {name}{index}.txt v(xcol.rbl) v(rwl0) v(rwl1) v(sae) v(q) v({master})"]
+        control += [f"alterparam vdd = {level:g}", "reset", f"tran 0.02n {stop:g}n 0 0.1n",
+                    f"wrdata {name}{index}.txt v(xcol.rbl) v(rwl0) v(rwl1) v(sae) v(q)"]
+    run_deck(env, name, lines, control)
+
+
+def sae_pulse(edge):
+    """The latch array's sae: edge (the periphery's rising sae, resampled), held, then a 100 ps fall."""
+    held = edge[-1][1]
+    return [*edge, (LATCH_SAE_FALL_NS * 1e-9, held), ((LATCH_SAE_FALL_NS + 0.1) * 1e-9, 0.0),
+            ((LATCH_FALL_NS + 1) * 1e-9, 0.0)]
+
+
+def latch_deck(env, name, temp, levels, falls, pulses):
+    """Sense trips, closing delays and master resolve times of DRAWS sense latches, the same instances for all.
+
+    At each level a dc sweep with sae high, where the master is closed and only the sense inverter
+    follows rbl, gives each latch's trip. With the master open, every point where a latch's three
+    stages are in transition needed gmin stepping. A transient then reads a 0 after a 1: sae pulses
+    along pulses[level] with rbl precharged, so that every slave holds the 1 and each latch's saeb
+    falls once, and rbl then falls along falls[level] ((time in s from the start of the fall,
+    volts) at LATCH_FALL_POINTS points), sae staying low. Levels without both get the dc sweep alone.
+    """
+    start = LATCH_FALL_NS * 1e-9
+    reading = [level for level in levels if falls.get(level) and pulses.get(level)]
+
+    def rbl_points(level, fall):
+        return [(0.0, level)] + [(start + time, volts) for time, volts in fall]
+
+    lines = [preamble(f"sense trips and master resolve of {DRAWS} latches", env, temp, ["sense_latch"], FOLDERS),
+             f"vva va 0 {levels[0]:g}"]
+    if reading:
+        lines += [f"vin in 0 dc 0 pwl({pwl_text(rbl_points(reading[0], falls[reading[0]]))})",
+                  f"vsae sae 0 dc 0 pwl({pwl_text(pulses[reading[0]])})"]
+    else:
+        lines += ["vin in 0 dc 0", "vsae sae 0 dc 0"]
+    for latch in range(DRAWS):
+        lines.append(f"xl{latch} in sae q{latch} va 0 sense_latch")
+    outputs = " ".join(f"v(xl{latch}.s)" for latch in range(DRAWS))
+    masters = " ".join(f"v(xl{latch}.m2)" for latch in range(DRAWS))
+    closings = " ".join(f"v(xl{latch}.saeb)" for latch in range(DRAWS))
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alter vva dc = {level:g}", f"alter vsae dc = {level:g}",
+                    f"dc vin {TRIP_HIGH * level:.3f} {TRIP_LOW * level:.3f} -0.01",
+                    f"wrdata {name}_trip{index}.txt {outputs}"]
+        if level not in reading:
+            continue
+        fall = falls[level]
+        stop = start + fall[-1][0] + RESOLVE_NS * 1e-9
+        control += [f"alter @vin[pwl] = {pwl_vector(rbl_points(level, fall))}",
+                    f"alter @vsae[pwl] = {pwl_vector(pulses[level])}",
+                    f"alter vin dc = {level:g}", "alter vsae dc = 0",
+                    f"tran {ARRAY_STEP_NS:g}n {stop:.6g} 0 {ARRAY_STEP_NS:g}n",
+                    f"wrdata {name}_read{index}.txt v(in) v(sae) {masters} {closings}"]
+    run_deck(env, name, lines, control)
+
+
+def delay_deck(env, name, temp, levels, codes, edges, stops):
+    """rd to sae of DELAY_DRAWS sense delays, each with its own copy of the sae gate and the macro's sae load.
+
+    rd follows edges[level], the periphery deck's own rd edge at EDGE_POINTS points; stops[(level,
+    code)] ends each transient. Levels without an edge are left out.
+    """
+    columns = LOADS.COLUMNS
+    sae_load = LOADS.ACROSS_COLUMN_FF * columns + LOADS.missing_columns_ff("sae", columns)
+    first = next(edges[level] for level in levels if edges.get(level))
+    lines = [preamble(f"rd to sae of {DELAY_DRAWS} sense delays", env, temp, ["sense_delay", "control"], FOLDERS),
+             f"vva va 0 {levels[0]:g}", f"vvmax vmax 0 {env['vmax']:g}", "vvss vss 0 0",
+             f"vrd rd 0 pwl({pwl_text(first)})"]
+    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(3)]
+    for copy in range(DELAY_DRAWS):
+        lines.append(f"xd{copy} rd code0 code1 code2 sae_raw{copy} va vmax vss sense_delay")
+        lines += sae_gate(f"sae_raw{copy}", f"sae{copy}", str(copy), rd="rd", ground="vss")
+        lines.append(f"csae{copy} sae{copy} vss {sae_load:.2f}f")
+    saved = "v(rd) " + " ".join(f"v(sae{copy})" for copy in range(DELAY_DRAWS))
+    control = []
+    for index, level in enumerate(levels):
+        if not edges.get(level):
+            continue
+        control += [f"alter vva dc = {level:g}", f"alter @vrd[pwl] = {pwl_vector(edges[level])}"]
+        for code in codes_at(codes, level):
+            if stops.get((level, code)) is None:
+                continue
+            control += [f"alter vcode{bit} dc = {level * (code >> bit & 1):g}" for bit in range(3)]
+            control += [f"tran {ARRAY_STEP_NS:g}n {stops[(level, code)]:.6g} 0 {ARRAY_STEP_NS:g}n",
+                        f"wrdata {name}{index}_{code}.txt {saved}"]
     run_deck(env, name, lines, control)
 
 
@@ -273,7 +422,7 @@ def periphery_deck(env, name, temp, levels, codes):
     lines += LOADS.periphery_loads({net: LOADS.missing_columns_ff(net, columns) for net in nets}, nets)
     control = []
     for index, level in enumerate(levels):
-        for code in codes:
+        for code in codes_at(codes, level):
             control += [f"alterparam vdd = {level:g}"]
             control += [f"alterparam code{bit} = {code >> bit & 1}" for bit in range(3)]
             control += ["reset", f"tran 0.02n {stop:g}n 0 0.1n",
@@ -297,7 +446,7 @@ COMPARE_CYCLES = [
     Cycle(0, 0, 0, 0),
 ]
 # the nominal code and its neighbours
-COMPARE_CODES = [3, 4, 5]
+COMPARE_CODES = [NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1]
 
 
 def transistor_access(env, code):
@@ -347,21 +496,100 @@ def read_ports(env, name, levels):
     return result
 
 
-def read_trips(env, name, levels):
-    """Per level: each latch's sense trip in V, or None for the level when a latch never trips in the sweep."""
+def trips_of(rbl, outputs, level, name):
+    """Each latch's sense trip in V, None where a latch does not trip inside the sweep."""
+    trips = []
+    for latch, output in enumerate(outputs):
+        found = waveform.crossings(rbl, output, level / 2)
+        if len(found) > 1:
+            raise BenchError(f"{name}: latch {latch} crosses va/2 {len(found)} times at va {level:g}")
+        trips.append(found[0] if found else None)
+    return trips
+
+
+def resolve_times(time, rbl, masters, trips, level, name):
+    """Time in s from rbl at each latch's own trip to its m2 through va/2, None where m2 stays.
+
+    m2's direction for a 0 is read from the waveform: its level before the fall and at the end.
+    """
+    start = LATCH_FALL_NS * 1e-9
+    before = int(np.searchsorted(time, start)) - 1
+    if before < 0:
+        raise BenchError(f"{name}: the transient at va {level:g} has no point before the fall")
+    resolves = []
+    for latch, (master, trip) in enumerate(zip(masters, trips)):
+        direction = -1 if master[before] > level / 2 else +1
+        at_trip = first_after(waveform.crossings(time, rbl, trip, -1), start)
+        resolved = first_after(waveform.crossings(time, master, level / 2, direction), start)
+        if at_trip is None:
+            raise BenchError(f"{name}: rbl never reaches latch {latch}'s trip at va {level:g}")
+        resolves.append(None if resolved is None else resolved - at_trip)
+    return resolves
+
+
+def closing_delays(time, sae, saebs, level, name):
+    """Time in s from sae rising through va/2 to each latch's own saeb falling through va/2, in the sae pulse.
+
+    None for a latch whose saeb does not fall before rbl does.
+    """
+    stop = LATCH_FALL_NS * 1e-9
+    rise = first_after(waveform.crossings(time, sae, level / 2, +1), 0.0)
+    if rise is None or rise > stop:
+        raise BenchError(f"{name}: sae does not rise before the fall at va {level:g}")
+    delays = []
+    for saeb in saebs:
+        fall = first_after(waveform.crossings(time, saeb, level / 2, -1), 0.0)
+        delays.append(None if fall is None or fall > stop else fall - rise)
+    return delays
+
+
+def read_latches(env, name, levels):
+    """Per level: each latch's trip in V, closing delay and resolve time in s; None where one is missing."""
     result = {}
     for index, level in enumerate(levels):
-        rbl, outputs = sweeps.read_table(folder_file(env, f"{name}{index}.txt"), DRAWS)
-        trips = []
-        for latch, output in enumerate(outputs):
-            found = waveform.crossings(rbl, output, level / 2)
-            if len(found) > 1:
-                raise BenchError(f"{name}: latch {latch} crosses va/2 {len(found)} times at va {level:g}")
-            trips.append(found[0] if found else None)
+        rbl, outputs = sweeps.read_table(folder_file(env, f"{name}_trip{index}.txt"), DRAWS)
+        trips = trips_of(rbl, outputs, level, name)
         missing = trips.count(None)
         if missing:
             print(f"{name}: {missing} latches do not trip between {TRIP_LOW:g} and {TRIP_HIGH:g} of va {level:g}")
-        result[level] = None if missing else trips
+            result[level] = {"trips": None, "closings": None, "resolves": None}
+            continue
+        path = folder_file(env, f"{name}_read{index}.txt")
+        if not path.exists():
+            result[level] = {"trips": trips, "closings": None, "resolves": None}
+            continue
+        time, (rbl_read, sae, *nodes) = sweeps.read_table(path, 2 * DRAWS + 2)
+        masters, saebs = nodes[:DRAWS], nodes[DRAWS:]
+        closings = closing_delays(time, sae, saebs, level, name)
+        resolves = resolve_times(time, rbl_read, masters, trips, level, name)
+        open_masters, unresolved = closings.count(None), resolves.count(None)
+        if open_masters:
+            print(f"{name}: {open_masters} latches' saeb does not fall with sae at va {level:g}")
+        if unresolved:
+            print(f"{name}: {unresolved} masters do not take a 0 at va {level:g}")
+        result[level] = {"trips": trips, "closings": None if open_masters else closings,
+                         "resolves": None if unresolved else resolves}
+    return result
+
+
+def read_delays(env, name, levels, codes):
+    """Per level and code: each copy's rd to sae in s, None where a file or an edge is missing."""
+    result = {}
+    for index, level in enumerate(levels):
+        for code in codes_at(codes, level):
+            path = folder_file(env, f"{name}{index}_{code}.txt")
+            if not path.exists():
+                result[(level, code)] = None
+                continue
+            time, (rd, *saes) = sweeps.read_table(path, DELAY_DRAWS + 1)
+            start = first_after(waveform.crossings(time, rd, level / 2, +1), 0.0)
+            ends = [None if start is None else first_after(waveform.crossings(time, sae, level / 2, +1), start)
+                    for sae in saes]
+            if start is None or None in ends:
+                print(f"{name}: {ends.count(None)} sense delays give no sae at va {level:g}, code {code}")
+                result[(level, code)] = None
+                continue
+            result[(level, code)] = [end - start for end in ends]
     return result
 
 
@@ -429,14 +657,11 @@ def first_after(times, moment):
     return later[0] if later else None
 
 
-def read_column(env, name, levels, trips=None):
-    """Per level: rbl capacitance in F, the latch's sae-to-dout delay in ns (None if dout missed) and,
-    given the mean sense trip of each level, the time in ns from rbl at that trip to the master's
-    storage node (m1) past half va, after which the master keeps the read value when sae closes it.
-    """
+def read_column(env, name, levels):
+    """Per level: rbl capacitance in F and the latch's sae-to-dout delay in ns (None if dout missed)."""
     result = {}
     for index, level in enumerate(levels):
-        time, (rbl, _, _, sae, q, master) = sweeps.read_table(folder_file(env, f"{name}{index}.txt"), 6)
+        time, (rbl, _, _, sae, q) = sweeps.read_table(folder_file(env, f"{name}{index}.txt"), 5)
         start, stop = (TEST_START_NS + 0.05) * 1e-9, TEST_STOP_NS * 1e-9
         drop = np.interp(start, time, rbl) - np.interp(stop, time, rbl)
         if drop <= 0:
@@ -445,30 +670,33 @@ def read_column(env, name, levels, trips=None):
         rises = waveform.crossings(time, sae, level / 2, +1)
         if len(rises) != 3:
             print(f"{name}: {len(rises)} sae pulses at va {level:g}, where three were driven")
-            result[level] = {"capacitance": capacitance, "sae_to_dout": None, "resolve": None}
+            result[level] = {"capacitance": capacitance, "sae_to_dout": None}
             continue
         delays = []
         for rise, direction in ((rises[1], +1), (rises[2], -1)):
             edge = first_after(waveform.crossings(time, q, level / 2, direction), rise)
             delays.append(None if edge is None or edge - rise > 2e-9 else edge - rise)
         latch = None if None in delays else max(delays) * 1e9
-        resolve = None
-        if trips is not None and trips[level] is not None:
-            # the third read, of the 0 in row 0, with the latch's state known
-            read_start = rises[1] + 1e-9
-            at_trip = first_after(waveform.crossings(time, rbl, float(np.mean(trips[level])), -1), read_start)
-            held = None if at_trip is None else first_after(waveform.crossings(time, master, level / 2, +1), at_trip)
-            if held is not None and held < rises[2]:
-                resolve = (held - at_trip) * 1e9
-        result[level] = {"capacitance": capacitance, "sae_to_dout": latch, "resolve": resolve}
+        result[level] = {"capacitance": capacitance, "sae_to_dout": latch}
     return result
 
 
+def edge_points(time, trace, moment, before_ns, after_ns, start_ns):
+    """trace around moment, resampled at EDGE_POINTS points and moved to start at start_ns."""
+    window = np.linspace(moment - before_ns * 1e-9, moment + after_ns * 1e-9, EDGE_POINTS)
+    levels = np.interp(window, time, trace)
+    shift = start_ns * 1e-9 - window[0]
+    return [(0.0, float(levels[0]))] + [(float(moment + shift), float(level)) for moment, level in zip(window, levels)]
+
+
 def read_periphery(env, name, levels, codes, vmax):
-    """Per level and code: the stage delays of the timed read in ns, None where an edge is missing."""
+    """Per level and code: the stage delays of the timed read in ns and the rd and sae edges.
+
+    None where an edge is missing or sae rises after the clock has fallen, which ends the read phase.
+    """
     result = {}
     for index, level in enumerate(levels):
-        for code in codes:
+        for code in codes_at(codes, level):
             time, (clk, rd, rwl, sae_raw, sae) = sweeps.read_table(folder_file(env, f"{name}{index}_{code}.txt"), 5)
             clock = waveform.crossings(time, clk, level / 2, +1)
             if len(clock) != 2:
@@ -477,14 +705,18 @@ def read_periphery(env, name, levels, codes, vmax):
             edges = [first_after(waveform.crossings(time, trace, threshold, +1), start)
                      for trace, threshold in ((rd, level / 2), (rwl, vmax / 2), (rwl, RWL_ON * vmax),
                                               (sae_raw, level / 2), (sae, level / 2))]
-            if None in edges:
+            phase_end = first_after(waveform.crossings(time, clk, level / 2, -1), start)
+            if None in edges or phase_end is None or edges[-1] > phase_end:
                 result[(level, code)] = None
                 continue
             at_rd, at_rwl, at_rwl_on, at_sae_raw, at_sae = edges
             result[(level, code)] = {"clock_to_rd": (at_rd - start) * 1e9, "rd_to_rwl": (at_rwl - at_rd) * 1e9,
                                      "rd_to_rwl_on": (at_rwl_on - at_rd) * 1e9,
                                      "rd_to_sae_raw": (at_sae_raw - at_rd) * 1e9,
-                                     "sae_raw_to_sae": (at_sae - at_sae_raw) * 1e9}
+                                     "sae_raw_to_sae": (at_sae - at_sae_raw) * 1e9,
+                                     "rd_edge": edge_points(time, rd, at_rd, RD_BEFORE_NS, RD_AFTER_NS, RD_START_NS),
+                                     "sae_edge": edge_points(time, sae, at_sae, SAE_BEFORE_NS, SAE_AFTER_NS,
+                                                             LATCH_SAE_NS)}
     return result
 
 
@@ -496,45 +728,67 @@ def access_ns(periphery, column):
     return model.access_time({**periphery, "sae_to_dout": column["sae_to_dout"]})
 
 
-def sense_failures(level, periphery, column, ports, trips, noise_v):
-    """0-read and 1-read failure at one level and code.
+def rbl_fall(level, ports, capacitance):
+    """The column's rbl through the mean read port, from va to the bottom of the port sweep.
 
-    A 0-read needs its rbl at the sense trip, and the latch's master holding the result, before
-    sae: t_rd_to_sae - t_rd_to_rwl_on - t_discharge,i - t_resolve. A 1-read's floating rbl leaks
-    from the wordline's half swing until sae.
+    (time in s, volts) at LATCH_FALL_POINTS levels: t(V) = C integral from V to va of dV / I(V).
     """
-    sae = (periphery["rd_to_sae_raw"] + periphery["sae_raw_to_sae"]) * 1e-9
+    mean_current = np.mean(ports["reads"], axis=0)
+    bottom = float(ports["rbl"][0])
+    points = []
+    for volts in np.linspace(level, bottom, LATCH_FALL_POINTS):
+        time = 0.0 if volts >= level else model.discharge_time(capacitance, ports["rbl"], mean_current, level, volts)
+        points.append((time, float(volts)))
+    return points
+
+
+def sense_failures(level, periphery, column, ports, latches, saes, noise_v):
+    """0-read and 1-read failure at one level and code, and the 0-read margin's mean and sigma in s.
+
+    A 0-read after a 1 needs the master resolved before it closes:
+    t_sae,k + t_close,i - (t_rwl_on + t_discharge,i + t_resolve,i), with t_sae,k from the replica
+    array, the discharge of port i to latch i's own trip, and that latch's closing and resolve. A
+    1-read's floating rbl leaks from the wordline's half swing until the mean closing.
+    """
     capacitance = column["capacitance"]
-    needed = (periphery["rd_to_rwl_on"] + column["resolve"]) * 1e-9
+    trips = latches["trips"]
     discharges, noise_times = [], []
     for cell in range(DRAWS):
         current = ports["reads"][cell]
-        discharges.append(needed + model.discharge_time(capacitance, ports["rbl"], current, level, trips[cell]))
+        discharges.append(model.discharge_time(capacitance, ports["rbl"], current, level, trips[cell]))
         noise_times.append(capacitance * noise_v / float(np.interp(trips[cell], ports["rbl"], current)))
-    leaking = sae - periphery["rd_to_rwl"] * 1e-9
-    return {"0-read": model.zero_read_failure(sae, discharges, noise_times),
-            "1-read": model.droop_failure(level, trips, ports["leaks"], leaking, capacitance, noise_v)}
+    masters = model.master_times(periphery["rd_to_rwl_on"] * 1e-9, discharges, latches["resolves"])
+    margin = model.zero_read_margin(saes, masters, latches["closings"], noise_times)
+    leaking = float(np.mean(saes)) + float(np.mean(latches["closings"])) - periphery["rd_to_rwl"] * 1e-9
+    return {"0-read": model.gaussian_tail(*margin),
+            "1-read": model.droop_failure(level, trips, ports["leaks"], leaking, capacitance, noise_v)}, margin
 
 
 def missing_stage(level, code, blocks):
     """Why a level cannot be evaluated, or None."""
     if blocks["periphery"][(level, code)] is None:
-        return "a read path edge is missing"
-    if blocks["trips"][level] is None:
+        return "the read path gives no sae inside the read phase"
+    if blocks["latches"][level]["trips"] is None:
         return "a sense latch does not trip"
-    column = blocks["column"][level]
-    if column["sae_to_dout"] is None:
+    if blocks["latches"][level]["closings"] is None:
+        return "a latch's saeb does not fall with sae"
+    if blocks["latches"][level]["resolves"] is None:
+        return "a latch's master does not take a 0-read"
+    if blocks["delays"][(level, code)] is None:
+        return "a sense delay gives no sae"
+    if blocks["column"][level]["sae_to_dout"] is None:
         return "dout does not follow the latch"
-    if column["resolve"] is None:
-        return "the latch's master does not take a 0-read"
     return None
 
 
+def sense_at(level, code, blocks):
+    return sense_failures(level, blocks["periphery"][(level, code)], blocks["column"][level], blocks["ports"][level],
+                          blocks["latches"][level], blocks["delays"][(level, code)], blocks["noise"][level])
+
+
 def failures_at(level, vmax, code, blocks):
-    """Every mechanism's failure at one Va and code."""
-    periphery = blocks["periphery"][(level, code)]
-    column = blocks["column"][level]
-    access = access_ns(periphery, column)
+    """Every mechanism's failure at one Va and code, the access time and the 0-read margin."""
+    access = access_ns(blocks["periphery"][(level, code)], blocks["column"][level])
     ports = blocks["ports"][level]
     failures = {
         "write 0": model.margin_failure(model.write_margins(vmax, blocks["writes"][level][0]), "write 0"),
@@ -545,8 +799,16 @@ def failures_at(level, vmax, code, blocks):
                                           ports["leaks"]),
         "capture": model.capture_failure(access),
     }
-    failures.update(sense_failures(level, periphery, column, ports, blocks["trips"][level], blocks["noise"][level]))
-    return failures, access
+    sense, margin = sense_at(level, code, blocks)
+    failures.update(sense)
+    return failures, access, margin
+
+
+def sense_line(level, code, sense, margin):
+    """The printed line that the model check reads."""
+    mean, sigma = margin
+    return (f"sense at va {level:g}, code {code}: 0-read margin {mean * 1e9:.5g} ns, sigma {sigma * 1e9:.5g} ns, "
+            f"failure {sense['0-read']:.4g}; 1-read failure {sense['1-read']:.4g}")
 
 
 # runs
@@ -557,85 +819,154 @@ def run_parallel(jobs):
             future.result()
 
 
-def access_check(env):
-    """access_error_pct: the model's stage sum against column_slice at the corner's own conditions."""
-    level, codes = env["vdd"], list(range(trim.CODES))
-    jobs = [(periphery_deck, env, "periphery", env["temp"], [level], codes),
-            (column_deck, env, "column", env["temp"], [level])]
-    measured = {}
-    jobs += [(lambda code: measured.__setitem__(code, transistor_access(env, code)), code) for code in COMPARE_CODES]
-    run_parallel(jobs)
-    periphery = read_periphery(env, "periphery", [level], codes, env["vmax"])
-    column = read_column(env, "column", [level])[level]
-    modelled = {code: access_ns(periphery[(level, code)], column) for code in codes}
-    for code in codes:
-        model_text = "none" if modelled[code] is None else f"{modelled[code]:.3f} ns"
-        measured_text = "not run" if code not in measured else (
-            "wrong read" if measured[code] is None else f"{measured[code]:.3f} ns")
-        print(f"access at code {code}: model {model_text}, transistors {measured_text}")
-    if any(measured[code] is None or modelled[code] is None for code in COMPARE_CODES):
-        print("a compared code has no access time, so no access error is given")
-        return
-    error = model.access_error_pct(modelled, measured)
-    print(f"access_error_pct = {error:.3g}")
+def block_sweeps(env, tag, temp, levels, codes, writes_and_holds, extra_jobs=()):
+    """Every block sweep of the model at levels and codes (see codes_at), and extra_jobs beside the first batch.
 
-
-def block_sweeps(env, tag, temp, levels, codes, writes_and_holds):
+    The arrays run second: the latches read the column's rbl fall from the ports and its
+    capacitance, and the sense delays take rd's edge from the periphery.
+    """
+    arrays = array_env(env)
     jobs = []
     if writes_and_holds:
-        jobs += [(write_deck, env, f"writes_{tag}", temp, levels), (hold_deck, env, f"holds_{tag}", temp, levels)]
-    jobs += [(trip_deck, env, f"trips_{tag}", temp, levels),
+        jobs += [(write_deck, arrays, f"writes_{tag}", temp, levels), (hold_deck, arrays, f"holds_{tag}", temp, levels)]
+    jobs += [(read_port_deck, arrays, f"ports_{tag}", temp, levels),
              (periphery_deck, env, f"periphery_{tag}", temp, levels, codes),
-             (read_port_deck, env, f"ports_{tag}", temp, levels),
              (noise_deck, env, f"noise_{tag}", temp, levels),
-             (column_deck, env, f"column_{tag}", temp, levels)]
+             (column_deck, env, f"column_{tag}", temp, levels), *extra_jobs]
     run_parallel(jobs)
     blocks = {"ports": read_ports(env, f"ports_{tag}", levels),
-              "trips": read_trips(env, f"trips_{tag}", levels),
               "noise": read_noise(env, f"noise_{tag}", levels),
-              "column": None,
+              "column": read_column(env, f"column_{tag}", levels),
               "periphery": read_periphery(env, f"periphery_{tag}", levels, codes, env["vmax"])}
-    blocks["column"] = read_column(env, f"column_{tag}", levels, blocks["trips"])
+
+    falls = {level: rbl_fall(level, blocks["ports"][level], blocks["column"][level]["capacitance"]) for level in levels}
+    edges, pulses, stops = {}, {}, {}
+    for level in levels:
+        for code in codes_at(codes, level):
+            periphery = blocks["periphery"][(level, code)]
+            if periphery is None:
+                continue
+            edges[level] = periphery["rd_edge"]
+            pulses[level] = sae_pulse(periphery["sae_edge"])
+            rd_to_sae = periphery["rd_to_sae_raw"] + periphery["sae_raw_to_sae"]
+            stops[(level, code)] = (RD_START_NS + RD_BEFORE_NS + rd_to_sae + SAE_SLACK_NS) * 1e-9
+    jobs = [(latch_deck, arrays, f"latches_{tag}", temp, levels, falls, pulses)]
+    if edges:
+        jobs.append((delay_deck, arrays, f"delays_{tag}", temp, levels, codes, edges, stops))
+    run_parallel(jobs)
+    blocks["latches"] = read_latches(env, f"latches_{tag}", levels)
+    blocks["delays"] = read_delays(env, f"delays_{tag}", levels, codes)
     if writes_and_holds:
         blocks["writes"] = read_writes(env, f"writes_{tag}", levels)
         blocks["holds"] = read_holds(env, f"holds_{tag}", levels)
     return blocks
 
 
-def yield_check(env):
-    """vmin_v at the code that the model's own trim procedure chooses at 1.3 V and 125 C."""
-    hot = block_sweeps(env, "trim", TRIM_TEMP, [TRIM_VA], list(range(trim.CODES)), False)
+def model_code(hot):
+    """The model's own trim procedure at 1.3 V and 125 C: the code, or None when no code passes."""
     sense = {}
     for code in range(trim.CODES):
-        periphery = hot["periphery"][(TRIM_VA, code)]
         reason = missing_stage(TRIM_VA, code, hot)
         if reason:
             print(f"code {code} at 1.3 V and 125 C fails: {reason}")
             sense[code] = 1.0
             continue
-        sense[code] = model.bit_failure(sense_failures(TRIM_VA, periphery, hot["column"][TRIM_VA],
-                                                       hot["ports"][TRIM_VA], hot["trips"][TRIM_VA],
-                                                       hot["noise"][TRIM_VA]))
+        failures, margin = sense_at(TRIM_VA, code, hot)
+        sense[code] = model.bit_failure(failures)
+        print("at 1.3 V and 125 C, " + sense_line(TRIM_VA, code, failures, margin))
     print("model sense failure at 1.3 V and 125 C: " + ", ".join(f"code {code} {sense[code]:.2g}" for code in sense))
     code = model.chosen_code(sense)
     if code is None:
-        print("no code passes the model's sense timing at 1.3 V and 125 C, so no Vmin is given")
-        return
-    print(f"model_code = {code}")
+        print("no code passes the model's sense timing at 1.3 V and 125 C, so nothing is compared or swept")
+    else:
+        print(f"model_code = {code}")
+    return code
 
-    cold = block_sweeps(env, "corner", env["temp"], SWEEP_VA, [code], True)
+
+def access_check(env):
+    """access_error_pct: the model's stage sum against column_slice at three codes and the whole macro
+    at the model's own code, at the corner's own conditions.
+
+    The whole macro runs last and alone, since it holds about 3 GB.
+    """
+    level, codes = env["vdd"], list(range(trim.CODES))
+    measured = {}
+    jobs = [(lambda code: measured.__setitem__(code, transistor_access(env, code)), code) for code in COMPARE_CODES]
+    same_conditions = level == TRIM_VA and env["temp"] == TRIM_TEMP
+    if not same_conditions:
+        jobs += [(periphery_deck, env, "periphery", env["temp"], [level], codes),
+                 (column_deck, env, "column", env["temp"], [level])]
+    hot = block_sweeps(env, "trim", TRIM_TEMP, [TRIM_VA], codes, False, jobs)
+    if same_conditions:
+        periphery, column = hot["periphery"], hot["column"][level]
+    else:
+        periphery = read_periphery(env, "periphery", [level], codes, env["vmax"])
+        column = read_column(env, "column", [level])[level]
+    modelled = {code: access_ns(periphery[(level, code)], column) for code in codes}
+
+    chosen = model_code(hot)
+    macro_ns = {}
+    if chosen is not None:
+        access, _ = macro.run(env, chosen, FOLDERS)
+        if access is not None:
+            macro_ns[chosen] = access
+
+    for code in codes:
+        model_text = "none" if modelled[code] is None else f"{modelled[code]:.3f} ns"
+        runs = []
+        if code in measured:
+            runs.append("column_slice " + ("wrong read" if measured[code] is None else f"{measured[code]:.3f} ns"))
+        if code == chosen:
+            runs.append("var_bank " + (f"{macro_ns[code]:.3f} ns" if code in macro_ns else "wrong read"))
+        print(f"access at code {code}: model {model_text}, transistors {', '.join(runs) or 'not run'}")
+    compared = [*COMPARE_CODES, *macro_ns]
+    if chosen is None or chosen not in macro_ns or any(measured[code] is None for code in COMPARE_CODES) \
+            or any(modelled[code] is None for code in compared):
+        print("a compared run has no access time, so no access error is given")
+        return
+    error = model.access_error_pct(modelled, measured, macro_ns)
+    print(f"access_error_pct = {error:.3g}")
+
+
+def yield_check(env):
+    """vmin_v at the code that the model's own trim procedure chooses at 1.3 V and 125 C.
+
+    Va is swept over SWEEP_VA. A run at a Va off that grid (signoff's --at vdd) evaluates the
+    model at that Va alone and gives no vmin_v, for the model check. At the run's own Va every
+    code's sense line is printed as well, so that the model check can count wrong reads at a code
+    where the model fails often.
+    """
+    every_code = list(range(trim.CODES))
+    hot = block_sweeps(env, "trim", TRIM_TEMP, [TRIM_VA], every_code, False)
+    code = model_code(hot)
+    if code is None:
+        return
+
+    levels = SWEEP_VA if env["vdd"] in SWEEP_VA else [env["vdd"]]
+    codes = {level: every_code if level == env["vdd"] else [code] for level in levels}
+    cold = block_sweeps(env, "corner", env["temp"], levels, codes, True)
     per_level = {}
-    for level in SWEEP_VA:
+    for level in levels:
         reason = missing_stage(level, code, cold)
         if reason:
             print(f"va {level:g}: {reason}, so the level fails")
             per_level[level] = None
             continue
-        failures, access = failures_at(level, env["vmax"], code, cold)
+        failures, access, margin = failures_at(level, env["vmax"], code, cold)
         per_level[level] = model.bit_failure(failures)
         worst = max(failures, key=failures.get)
         print(f"va {level:g}: bit failure {per_level[level]:.3g}, worst {worst} {failures[worst]:.3g}, "
               f"access {access:.3f} ns")
+        print(sense_line(level, code, failures, margin))
+    for other in every_code:
+        reason = missing_stage(env["vdd"], other, cold)
+        if other == code or reason:
+            continue
+        sense, margin = sense_at(env["vdd"], other, cold)
+        print(sense_line(env["vdd"], other, sense, margin))
+    if len(levels) < 2:
+        print(f"one level only, va {levels[0]:g}, so no Vmin is given")
+        return
     lowest = model.vmin(per_level)
     if lowest is None:
         print("the top of the sweep fails, so no Vmin is given")

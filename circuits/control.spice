@@ -2,8 +2,8 @@
 
 .subckt control clk ce we a0 a1 a2 a3 sae_raw clkb pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 rd wr pre_b we_en sae va vss
 * clock buffer
-xck1 clk  ckn  va vss inv
-xck2 ckn  clkb va vss inv_x4
+xck1 clk  ckn  va vss inv_x2
+xck2 ckn  clkb va vss inv_x8
 
 * access enables, decoded ahead of their flip-flops so that no gate follows the clock-to-q delay
 xwei we web va vss inv
@@ -68,7 +68,7 @@ xwe1 wr web2 va vss inv
 xwe2 web2 we_en va vss inv_x4
 
 * sense enable only inside the read phase
-* sae drives 16 sense latches and the wire across the array, about 80 fF
-xsan sae_raw rd saeb va vss nand2_x2
-xsai saeb sae va vss inv_x8
+* sae drives 16 sense latches and the wire across the array, about 180 fF, with its rising edge timed
+xsan sae_raw rd saeb va vss nand2_skew
+xsai saeb sae va vss inv_skew
 .ends control

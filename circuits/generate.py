@@ -21,12 +21,22 @@ NEIGHBOUR_COLUMNS = 3
 # wire loads at 0.2 fF/um, bitcell pitch 1.5 um along the wordline; the column's own
 # bitline wire comes from its layout's extraction
 WIRE_FF_PER_UM = 0.2
-# Each drawn column carries its own 2.28 um of wordline, extracted (design note on the layout:
-# 0.74 fF of rwl and 0.82 fF of wwl), so the estimate keeps the 5 um from the driver to the array.
+# The drawn column carries its own 2.28 um of wordline, so the estimate keeps only the 5 um from
+# the driver to the array.
 WORDLINE_FF = WIRE_FF_PER_UM * 5.0
-COLUMN_WORDLINE_FF = {"rwl": 0.74, "wwl": 0.82}
 # one column's share of a periphery net that runs across the array, on the drawn 2.28 um pitch
 ACROSS_COLUMN_FF = WIRE_FF_PER_UM * 2.28
+
+# Wire of one drawn column on each net that crosses it, in fF: every capacitor of the column's
+# Magic extraction that touches the net, summed (the wordlines of row 0; the other rows are within
+# 0.5% of it). Coupling to the column's own nets is counted as if to ground.
+#   sae    1.018 to va + 0.941 to vss + 0.482 to the sense latch's nodes + 0.063 to d, rbl, q, pre_b = 2.504
+#   we_en  0.709 to va + 1.542 to vss + 1.594 to the write driver's nodes + 0.983 to the bitlines and the rest = 4.828
+#   pre_b  0.438 to va + 0.266 to vss + 0.072 to the write driver's nodes + 0.125 to rbl, d and the rest = 0.902
+#   rwl    0.464 to vss + 0.091 to rbl + 0.068 to wwl + 0.113 to the cell and the other lines = 0.736
+#   wwl    0.359 to vss + 0.138 to the cell's q and qb + 0.070 to rbl + 0.068 to rwl + 0.187 to the rest = 0.822
+# tests/test_slice_loads.py extracts the column again and holds each figure to it within 2%.
+COLUMN_WIRE_FF = {"sae": 2.504, "we_en": 4.828, "pre_b": 0.902, "rwl": 0.736, "wwl": 0.822}
 
 # Gate load of 8 fF per um2 of gate area, 1.2 fF per um of width at L 0.15 um. A tt nfet_01v8 takes
 # 1.18 fF/um of charge over a 0 to 1.3 V gate swing, and an inverter with its output switching
@@ -88,27 +98,43 @@ def gate_area(block, port):
     return area
 
 
-def missing_columns_ff(net, missing=COLUMNS - 1):
+def column_gates_ff(net, missing=COLUMNS - 1):
     """Gate load of the columns that a slice leaves out, on one of its nets."""
     block, port = COLUMN_GATES[net]
     return missing * gate_area(block, port) * GATE_FF_PER_UM2
 
 
+def column_wire_ff(net):
+    """Extracted wire of one drawn column on sae, we_en, pre_b, rwl or wwl, in fF."""
+    if net not in COLUMN_WIRE_FF:
+        raise KeyError(f"the drawn column has no wire figure for {net}")
+    return COLUMN_WIRE_FF[net]
+
+
+def missing_columns_ff(net, missing=COLUMNS - 1):
+    """Gates and drawn wire of the columns that a slice leaves out, on one of its nets.
+
+    The data flip-flops stand outside the drawn column, so clkb carries their gates alone.
+    """
+    wire = 0.0 if net == "clkb" else missing * column_wire_ff(net)
+    return column_gates_ff(net, missing) + wire
+
+
 def missing_wordline_ff(kind, missing=COLUMNS - 1):
     """Gates and drawn wordline wire of the columns that a slice leaves out."""
-    return missing_columns_ff(kind, missing) + missing * COLUMN_WORDLINE_FF[kind]
+    return missing_columns_ff(kind, missing)
 
 
 def load_note(net, wire_ff, missing=COLUMNS - 1):
     block, port = COLUMN_GATES[net]
     area = gate_area(block, port)
-    return (f"* {net}: {missing} columns x {area:.4g} um2 of {block} gate on {port} x {GATE_FF_PER_UM2:g} fF/um2"
-            f" = {missing_columns_ff(net, missing):.4g} fF, wire {wire_ff:.3g} fF")
+    gates = f"{area:.4g} um2 of {block} gate on {port} x {GATE_FF_PER_UM2:g} fF/um2"
+    each = gates if net == "clkb" else f"({gates} + {column_wire_ff(net):g} fF of drawn wire)"
+    return f"* {net}: {missing} columns x {each} = {missing_columns_ff(net, missing):.4g} fF, wire {wire_ff:.3g} fF"
 
 
 def wordline_note(kind, missing=COLUMNS - 1):
-    return (load_note(kind, WORDLINE_FF, missing)
-            + f", and {missing} x {COLUMN_WORDLINE_FF[kind]:g} fF of drawn wordline")
+    return load_note(kind, WORDLINE_FF, missing)
 
 
 def wordlines(lines, extra_read_ff=0.0, extra_write_ff=0.0, notes=()):

@@ -22,7 +22,7 @@ SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (
          (69, 20), (69, 44), (70, 20)]
 
 # panel clips in the column's own um, with the scale each is drawn at
-PERIPHERY = db.DBox(-0.1, -46.5, 2.5, 0.3)
+PERIPHERY = db.DBox(-0.1, -49.4, 2.5, 0.3)
 PAIR = db.DBox(-0.1, -0.25, 2.5, 9.71)
 GAP = 3.0
 

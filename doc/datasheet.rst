@@ -277,82 +277,41 @@ Sense timing
 
 Each column senses its RBL with a skewed inverter whose static trip lies at
 0.45 to 0.66 of Va over the corners, with a sigma of about 7.5 mV between
-samples. The sense enable comes from a replica read wordline and a replica
-bitline in the sense-delay block, is gated by the read phase, and clocks the
-latches of all 16 columns at once. The nominal code less one is the earliest
-sense edge that the trim window must pass, so both margins are taken there.
+samples. Its output passes through a clocked inverter into the master latch,
+which follows it while sae is low and closes when the latch's local saeb falls.
+The slave is written by two nmos stacks that share one device on sae, so a
+master that sits near its trip can't tip it.
+
+The sense enable comes from the sense delay, a replica read path: a replica row
+gate, level shifter and wordline driver raise a replica RWL to Vmax, two copies
+of the read port discharge a replica RBL drawn with the column's metal and
+length into a copy of the column's sense inverter, and the trim code switches
+1, 2 and 4 units of 73 um of that metal onto it through transmission gates.
+Every step is therefore the read port's own current into the RBL's own metal.
+The sense enable is gated by the read phase and clocks the latches of all 16
+columns at once.
+
+The capture bench reads one extracted column with the macro's read phase,
+sense delay, sae gate and the other 15 columns' loads, at every code in one
+transient a sample. Every read starts with dout holding the opposite value.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - sense_margin_ns
-     - 0-read (the selected cell conducts): time from the RBL crossing the
-       sense trip to sae at half Va
-   * - droop_margin_mv
-     - 1-read (the selected cell does not conduct): the floating RBL above the
-       sense trip when sae reaches half Va
+   * - margin0_cK_ns
+     - 0-read after a 1 at code K: from the master's resolution (m2 through
+       half Va) to saeb through half Va
+   * - margin1_cK_mv
+     - 1-read after a 0 at code K: the floating RBL, with 15 leaking
+       neighbours, above the sample's own sense trip when saeb crosses half Va
+   * - wrong_reads_upper
+     - wrong reads at codes 2 to 7, the nominal code's lower neighbour and up
+   * - proxy_disagreements
+     - reads whose margin sign and outcome disagree, codes 0 to 7
 
-The sense_margin bench reads the extracted column with its 15 unselected cells
-storing 0, so that their read ports leak onto the RBL. The read phase, the
-selected row gate, the wordline driver, the sense delay at code 3 and the sae
-gate are those of the macro, with the loads of the other 15 columns. Both reads
-run in one transient on the same mismatch sample. The trip is that sample's
-own, from a DC sweep of the same column's RBL. In the 0-read the RBL falls
-faster than the inverter follows, so the level at which its output crosses
-half Va (0.10 to 0.64 V) lies well below the trip and is not used. Both
-margins must stay above zero at the mean less 5 sigma at every corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Sense margin, mean
-     - Sigma
-     - Mean less 5 sigma
-     - Droop margin, mean
-     - Sigma
-     - Mean less 5 sigma
-   * - tt
-     - 0.840 ns
-     - 40.9 ps
-     - 0.635 ns
-     - 634 mV
-     - 7.5 mV
-     - 596 mV
-   * - ss_cold
-     - 0.943 ns
-     - 51.4 ps
-     - 0.686 ns
-     - 705 mV
-     - 7.7 mV
-     - 666 mV
-   * - ff_hot
-     - 0.818 ns
-     - 31.3 ps
-     - 0.662 ns
-     - 476 mV
-     - 7.4 mV
-     - 439 mV
-   * - fs_cold
-     - 0.725 ns
-     - 29.8 ps
-     - 0.576 ns
-     - 838 mV
-     - 7.8 mV
-     - 799 mV
-   * - sf_hot
-     - 0.691 ns
-     - 18.6 ps
-     - 0.599 ns
-     - 742 mV
-     - 7.7 mV
-     - 704 mV
-
-The figures come from `signoff sim signoff/var_bank.toml sense_margin
---corner C --samples 50` at each corner C on 2026-12-24, 50 fixed-seed
-samples with the column extracted (capacitance only), on commit 6f3ebad.
+@@CAPTURE_TABLE@@
 
 Yield model
 -----------

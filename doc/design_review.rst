@@ -172,3 +172,112 @@ and the test or run that covers it.
      - low
      - Every crossing of Va/2 on dout outside a read's own output change counts.
      - dout_hold_across_writes; a test with a glitch that recovers within a write cycle.
+
+Review of the second landing
+----------------------------
+
+The landed netlists, benches, layout script, model and flow were read, and the
+sense path was run at ss, -40 C with mismatch and the latch started at 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 0 read after a 1 is lost at ss, -40 C, Va 1.3 V at code 3, the lower neighbour of the nominal code, in about one sample in ten: the master's 0.42 um transmission gate leaves m1 near 0.78 V when sae rises, and the master's feedback restores the old 1. sense_margin started its latch at the expected value and missed it.
+     - high
+     - The master takes s through a clocked inverter that pulls m1 to the rail, and the slave's input stage can't tip the slave while the master sits near its trip (design note "Read capture lost under mismatch").
+     - capture bench, every read starting with dout opposite: capture_wrong_reads (no wrong read at code 2, the lower neighbour of the nominal code 3, and above) and the 0-read and 1-read margins at code 2, mean less 5 sigma above 0, 50 samples at every corner at -40 C and 125 C. The landed latch in the bench's first version: 2 of 50 samples lose the 0 at code 3, the lower neighbour of its nominal code 4.
+   * - S2
+     - vmin_model counted a 0-read as captured when m1 passed Va/2 in one run without mismatch, so the latch's own spread entered nowhere.
+     - high
+     - The model's 0-read fails when sae comes before the master resolves, with the latch's, the replica's and the sae gate's spread drawn in its block sweeps.
+     - vmin_model at ss_cold; the model against 50 capture samples at its Vmin and at a Va where it predicts 0.1 to 0.5 failures a read (make model-check, datasheet).
+   * - S3
+     - The slices gave each missing column 0.456 fF of sae wire where the extracted column carries 4.77 fF, and the model was compared with the slice only.
+     - high
+     - Slices, the capture bench and the model's decks take each missing column's sae, we_en and pre_b wire from the extracted column. model_access_error also compares the model with a write-then-read sequence of the whole macro at every corner.
+     - model_access_error; a test of the slice loads against the extraction.
+   * - S4
+     - The periphery's own wires carry no load.
+     - medium
+     - Loads from the drawn periphery, once it is drawn.
+     - access_time with the periphery drawn (not yet drawn; listed in signoff/pending).
+   * - S5
+     - The replica bitline stood in for the RBL's metal with MOS gate capacitance, so no run moves metal against MOS.
+     - medium
+     - The sense delay is drawn, its replica bitline on the RBL's metal and length and its sense inverter drawn as the column's.
+     - sense_delay.toml (DRC, LVS, its delay row); trim_window and the capture rows on its extraction.
+   * - S6
+     - The macro's setup and hold times are measured nowhere.
+     - medium
+     - A characterisation of setup, hold and clock to dout on a deck of control and one column.
+     - not yet built; listed in signoff/pending.
+   * - S7
+     - The sense delay was described as a current-starved chain while it was a replica bitline with switched MOS capacitance.
+     - medium
+     - Every unit of delay is starved by a copy of the read port, linear in the code, and the documents describe the circuit as it is.
+     - sense_delay_step_min and sense_delay_step_max in sense_delay.toml at every corner at -40 C and 125 C (the minimum is pending, design note "Sense delay steps outside 0.1 to 0.2 ns"); trim_window.
+   * - S8
+     - floating_rbl_margin used the 8.6 fF schematic RBL and an ideal sae source.
+     - low
+     - The row takes the capture bench's 1-read at the nominal code, on the extracted column with the real sae path.
+     - floating_rbl_margin at tt.
+
+Review of the plan after the second landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Code-selected replica ports in parallel give steps 15 to 28 times apart.
+     - high
+     - One starved discharge of a replica RBL with switched metal, every unit of delay starved by a port copy with its RWL device on the replica RWL at Vmax.
+     - sense_delay_step_min and sense_delay_step_max (monotonic, 0.1 to 0.2 ns at every corner; the minimum is pending); the capture rows.
+   * - P2
+     - A capture proxy that holds from the start of a 1-read, or that no sample brings near its boundary, is never caught when wrong.
+     - high
+     - A time margin for the 0-read, a voltage margin and the slave's flip for the 1-read, every code read in one transient, and a count of reads whose margin and outcome disagree; rows at the lower neighbour of the nominal code, which a project row holds equal to the chosen one.
+     - capture rows and capture_proxy_disagreements; trim_chosen_nominal; tests of the capture measurement; the landed latch's run.
+   * - P3
+     - Flat runs of the whole macro and a setup and hold check at every corner would take CI past its budget.
+     - high
+     - A CPU table before a bench is added (design note "CI past its budget with the extracted column").
+     - CI time on a clean clone with its CPU table, in the README.
+   * - P4
+     - Access has no way back: the chosen code is set at 125 C, three steps above the lowest passing code, and the drawn wires will add about 0.1 ns.
+     - high
+     - A stage-by-stage budget at ss_cold, time taken from the clock buffer, the sae gate, the sense latch and the step (design note "Access time over the limit at ss_cold").
+     - access_time at ss_cold.
+   * - P5
+     - Fifty samples at 1e-6 a read decide nothing.
+     - medium
+     - Compare the model's 0-read mean and sigma with 50 samples at its Vmin, and the count of wrong reads with the exact binomial interval where the model predicts 0.1 to 0.5 a read.
+     - make model-check, recorded in the datasheet.
+   * - P6
+     - Setup and hold "30% inside" is outside the window when a setup is near zero or negative.
+     - medium
+     - Signed boundaries by bisection.
+     - not yet built; listed in signoff/pending.
+   * - P7
+     - Straps and neighbours appear only in the flat extraction.
+     - medium
+     - Leaves drawn with their share of the straps.
+     - not yet built; listed in signoff/pending.
+   * - P8
+     - A replica port selected by driving its RWL device from Va does not track the real port.
+     - low
+     - Every replica RWL device is on the replica RWL at Vmax.
+     - the sense delay's schematic and layout (LVS); the capture rows at fs_cold and ss_cold.

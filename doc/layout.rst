@@ -29,13 +29,20 @@ the array and the sense latch at the bottom.
      - -24.1 to 0
      - wbl tristate, en inverter, wblb tristate, db and dd inverters, stacked in that order
    * - sense latch
-     - -46.35 to -24.1
-     - rbl precharge, sense inverter, master latch, master and slave inverters, slave
-       latch, saeb and output inverters, p tap
+     - -49.16 to -24.1
+     - rbl precharge, sense inverter, master latch with the master and saeb inverters,
+       slave stacks with the sae device, feedback devices, keepers, pull-up and output
+       pmos, output nmos, p tap
 
 The wbl tristate is drawn at the left of the column and the wblb tristate at the
 right, so that we_en, en_b and db pass down the free side of each. The rbl
 precharge sits in the nwell of the db and dd inverters, under the rbl track.
+
+In the sense latch the slave's stacks sit directly under the master, whose
+inverter gate (m1) and saeb inverter gate (sae) continue on poly into them. The
+feedback devices, keepers, pull-up and output devices below share two vertical
+poly lines, one for n1 and one for n2, and the output nmos is the last row above
+the p tap, next to the q pin.
 
 Bitcell
 -------
@@ -54,10 +61,14 @@ local interconnect. The read port's rbl contact is jogged on metal1 to the rbl
 track.
 
 Device sizes are those of the schematic. Junction areas and perimeters come from
-the drawing: within 2% of the schematic's on an unshared contact and smaller
-where two devices share one. The exception is the slave latch's n1, 22% larger
-on each side, because its contact stands 0.4 um from the feedback gate to make
-room for the step between the 1.26 um gate and the 0.42 um feedback.
+the drawing. In the bitcell and the write driver the drawn values are within 2%
+of the schematic's on an unshared contact and smaller where two devices share
+one. The sense latch's schematic carries the drawn values as Magic extracts
+them, with a region shared by two devices counted once and split between them.
+Its one stepped region is sc, where the 2 um sae device meets the 1.68 um n2
+stack: the contact stands 0.185 um from the stack's last gate instead of
+0.055 um, so that the wider diffusion clears that gate's poly end, and sc has
+0.78 um2 of area and 4.82 um of perimeter.
 
 Layers
 ------
@@ -74,15 +85,15 @@ Layers
        periphery's inner nets
    * - metal2
      - wbl, rbl and wblb (0.14 um between vias) and the va and vss straps
-       (0.26 um), all vertical; the d and q pins, sae and saeb in the latch
+       (0.26 um), all vertical; the d and q pins, sae and m1 in the latch
    * - metal3
      - the we_en, pre_b and sae port lines across the column
 
 The metal2 tracks lie at x = 0.28, 0.736, 1.18, 1.58 and 2.0 um from the
 column's left edge: wbl, rbl, vss, va and wblb. Where a bitline has ended its
 track is reused: the wbl track carries the d pin up to the db inverter, the rbl
-track carries saeb in the latch, and the wblb track lands pre_b and carries sae
-and then the q pin.
+track carries m1 from the master down to the slave's pull-up, and the wblb track
+lands pre_b and carries sae and then the q pin.
 
 Ports
 -----
@@ -138,8 +149,10 @@ of the main nets, including coupling, is:
      - 0.82
    * - one rwl within the column
      - 0.74
-   * - we_en, sae
+   * - we_en
      - 4.8
+   * - sae
+     - 2.5
    * - all nets
      - 146.6
 
@@ -151,8 +164,9 @@ wordline wire outside it must leave out 16 times these figures.
 Sign-off
 --------
 
-The figures below are from ``signoff run -j 2 signoff/column.toml`` on commit
-31f2d0f, 2026-12-24, which passed every check.
+The figures below are from ``signoff run -j 2 signoff/column.toml`` on the
+working tree of 2026-12-25 with the present sense latch, which passed every
+check.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +176,9 @@ The figures below are from ``signoff run -j 2 signoff/column.toml`` on commit
    * - drc
      - 0 errors in the kit's KLayout deck and in Magic's full rules
    * - lvs
-     - match, 165 transistors and 107 nets
+     - match, 172 transistors
    * - area
-     - 309.37 um2 (2.53 by 122.28 um, implants and wells included)
+     - 316.79 um2 (2.53 by 125.22 um, implants and wells included)
    * - column_function
      - 0 bad bits of 4 compared, at every corner at -40 and 125 C
 
@@ -185,3 +199,60 @@ metal1 strap between the rbl track and the sense inverter's gate; lvs catches it
    From left to right: the whole column, its periphery at 2.5 times the scale,
    and the mirrored pair of cells 0 and 1 at 12 times the scale. Drawn by
    ``doc/column_layout.py`` from ``build/column.gds``.
+
+Sense delay layout
+==================
+
+The sense delay is painted by ``layout/sense_delay.tcl``, which shares the
+column's drawing procedures in ``layout/draw.tcl``. ``make layout`` writes
+``build/sense_delay.gds`` with the top cell ``sense_delay``. The block is 21.7
+by 107.8 um (2,340 um2), with the replica array above y = 0 and its periphery
+below.
+
+The replica array repeats the column's cells and tracks in nine columns. Column
+0 holds the base replica RBL on the column's RBL track, with the column's
+length from the sense inverter to the top of the array, over 16 read ports: the
+ports of rows 0 and 1 sit on the replica RWL, the other 14 on vss. Every other
+column carries the column's tracks and rails, and the replica RWL rows carry a
+dummy port in columns 1 to 7 (drain on vss), so that the replica RWL has 16
+port gates as a real one has. The code segments run on the RBL track of columns
+1 to 7 and snake through them with jogs above and below the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Metal
+     - Columns
+     - Length (um)
+   * - base replica RBL
+     - 0
+     - the column's, 103.7
+   * - code bit 0 (one unit)
+     - 1
+     - 73
+   * - code bit 1
+     - 2 and 3
+     - 2 x 73 + 1.5
+   * - code bit 2
+     - 4 to 7
+     - 4 x 73 + 7.5
+   * - fixed metal, every code
+     - 8, joined above the segments' jogs
+     - 70
+
+The added 1.5 and 7.5 um make each segment's extracted capacitance, jogs and
+drops included, two and four times that of bit 0. The unit sets the step and
+the fixed metal sets the delay at code 0, both from the capture bench's margins
+at code 2 (design note "Sense delay steps outside 0.1 to 0.2 ns").
+
+Below the array sit the code switches, one row of transmission gates under the
+first column of their segments, the replica row gate, level shifter and
+wordline driver beside them, and two rows of code inverters, shifters and
+switch-gate drivers at the bottom, on Va and on Vmax. The precharge and the
+sense inverter sit under the base RBL exactly as in the column.
+
+``signoff run signoff/sense_delay.toml`` on the working tree of 2026-12-25:
+0 errors in the kit's KLayout deck and in Magic's rules, 117 devices and 8
+ports matched by LVS, and the delay at every code from a real read-phase edge,
+monotonic, with steps of 0.044 to 0.146 ns over the corners at -40 C and
+125 C. The steps below 0.1 ns are pending (signoff/pending).

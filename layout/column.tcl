@@ -232,16 +232,22 @@ proc sense_latch {base} {
     global shift_x
 
     set wp_pre 1.0
-    set w_master 0.42
-    # the master and slave inverters share one strip, so they take one size
-    set wp_latch_inv 1.5
-    set wn_latch_inv 0.84
-    set w_slave_gate 1.26
-    set w_slave_feedback 0.42
-    set wp_clock 1.68
-    set wn_clock 0.84
-    set wp_out 2.0
-    set wn_out 1.0
+    set wn_master 0.84
+    set wp_master 0.42
+    set wn_feedback 0.42
+    set wn_master_inv 0.42
+    set wp_master_inv 1.5
+    set wn_clock 0.42
+    set wp_clock 0.84
+    set wn_n2_stack 1.68
+    set wn_slave_clock 2.0
+    set wn_n1_stack 0.84
+    set wn_stack_feedback 0.42
+    set wn_keeper 0.42
+    set wp_keeper 0.42
+    # the pull-up and the output pmos share one strip, so they take one size
+    set wp_pullup 2.5
+    set wn_out 1.2
 
     # precharge rbl|pre_b|va under the rbl track, in the nwell of the db and dd inverters
     place $shift_x $base 1
@@ -262,167 +268,231 @@ proc sense_latch {base} {
 
     sense_inverter
 
-    # master latch: s|saeb|m1|sae|m2|vss over s|sae|m1|saeb|m2|va. sae crosses on metal1 and
-    # saeb on poly, and s joins its two contacts along the left edge.
-    place $shift_x [expr {$base - 4.98}] 1
-    strip n -0.145 -0.42 $w_master {c g 0.125 c 0.185 g g c}
-    rect li -0.085 0.525 0.445 0.695
-    rect li -0.085 -0.045 0.085 0.695
-    mcon 0.0 -0.21
-    rect m1 -0.27 -0.355 0.115 -0.065
-    rect m1 -0.27 -2.275 -0.13 -0.065
-    rect poly 0.88 -0.695 1.03 -0.42
-    poly_contact 0.895 -0.695
-    mcon 0.895 -0.695
-    rect m1 0.78 -0.81 1.85 -0.58
-    via1 1.72 -0.695
-    rect m1 0.825 -1.71 0.965 -0.58
-    rect m1 0.1 -1.71 0.965 -1.48
-    rect poly 0.14 -1.22 0.29 -0.42
-    rect poly 0.14 -1.22 1.03 -1.07
-    rect poly 0.88 -1.92 1.03 -1.07
-    rect poly 0.14 -1.92 0.29 -1.595
-    poly_contact 0.215 -1.595
-    mcon 0.215 -1.595
-    rect poly 1.24 -2.34 1.39 -0.42
-    rect li 0.47 -3.6 0.64 -0.045
-    mcon 1.53 -0.21
-    rect m1 0.77 -0.325 1.645 -0.095
-    via1 0.9 -0.21
+    # master input and clocked feedback, m1 on the left and the supply on the right of each strip:
+    # m1|s|mi_n|saeb|vss, m1|s|mi_p|sae|va, m1|m2|mf_p|saeb|va, m1|m2|mf_n|sae|vss. s and m2 run
+    # on poly through each pair, the clocks jog right to contacts beside the strips.
+    place $shift_x [expr {$base - 4.5}] 1
 
-    rect nwell -0.325 -5.6 2.045 -1.74
-    strip p -0.145 -2.34 $w_master {c g 0.125 c 0.185 g g c}
-    mcon 0.0 -2.13
-    rect m1 -0.27 -2.275 0.115 -1.985
-    mcon 1.53 -2.13
-    via1 1.3 -2.13
-    rect m1 1.17 -2.245 1.645 -2.015
+    # s from the sense inverter, and saeb on its li track at x 1.21
+    rect poly -0.05 -0.465 0.22 -0.135
+    cut pc 0.085 -0.3
+    li_pad 0.085 -0.3
+    rect li 0.0 -0.3 0.17 0.2
+    rect li 0.0 0.045 0.445 0.215
+    rect poly 0.14 -0.5 0.29 -0.3
+    rect poly 0.5 -0.49 1.395 -0.34
+    poly_contact 1.26 -0.505
+    rect li 1.175 -3.16 1.345 -0.505
 
-    # saeb, m2 and m1 gates under the master latch
-    rect poly 0.88 -2.66 1.03 -2.34
-    poly_contact 0.895 -2.66
-    mcon 0.895 -2.66 x
-    via1 0.456 -2.66 x
-    rect m1 0.296 -2.775 1.04 -2.545
-    rect poly 1.24 -3.2 1.39 -2.34
-    poly_contact 1.315 -3.2
-    mcon 1.315 -3.2 x
-    rect m1 0.255 -3.315 1.46 -3.085
-    rect m1 0.255 -4.345 0.485 -3.085
-    rect poly 0.51 -3.79 0.66 -3.6
-    poly_contact 0.585 -3.6
+    strip n -0.145 -1.44 $wn_master {c g g c}
+    mcon 0.79 -1.02
+    via1 0.9 -1.02
+    rect poly 0.14 -1.83 0.29 -1.57
 
-    # master and slave inverters: m2|m1|va|n1|n2 over m2|m1|vss|n1|n2
-    strip p 0.225 -5.42 $wp_latch_inv {c g c g c}
-    mcon 0.37 -4.2
-    mcon 0.8 -5.05
-    rect m1 0.685 -5.195 1.87 -4.905
-    via1 1.3 -5.05
-    rect nsd 1.645 -5.2 1.865 -4.6
-    cut nsc 1.755 -4.9
-    rect li 1.67 -5.065 1.84 -4.735
-    mcon 1.755 -4.9
-    strip n 0.225 -6.79 $wn_latch_inv {c g c g c}
-    rect poly 0.51 -5.82 0.66 -5.55
-    rect poly 0.94 -5.82 1.09 -5.55
-    rect li 0.285 -6.205 0.455 -5.38
-    rect li 1.145 -6.205 1.315 -5.38
-    mcon 0.8 -6.37
-    rect m1 0.685 -6.485 1.03 -6.255
-    via1 0.9 -6.37
+    rect nwell -0.325 -3.85 2.045 -1.78
+    strip p -0.145 -2.38 $wp_master {c g g c}
+    mcon 0.79 -2.17
+    rect m1 0.675 -2.285 1.43 -2.055
+    via1 1.3 -2.17
 
-    # master to slave: m2 to the slave's left contacts, n1 back on poly, n2 down to the slave's gate
-    rect li 0.285 -7.07 0.455 -6.535
-    rect li -0.085 -7.07 0.455 -6.9
-    rect li -0.085 -8.435 0.085 -6.9
-    rect poly 0.94 -7.45 1.09 -6.92
-    rect poly 0.42 -7.45 1.09 -7.3
-    poly_contact 0.635 -7.48
-    rect li 0.47 -8.645 0.72 -7.48
-    rect li 1.145 -7.9 1.315 -6.535
-    rect poly 1.24 -8.47 1.39 -7.9
-    poly_contact 1.315 -7.9
+    # sae below the input pmos, saeb above the feedback pmos
+    rect poly 0.5 -2.605 1.735 -2.455
+    poly_contact 1.6 -2.62
+    mcon 1.6 -2.62
+    via1 1.72 -2.62
+    rect poly 0.5 -3.145 1.395 -2.995
+    poly_contact 1.26 -3.16
 
-    # slave latch: m2|sae|n1|saeb|n2|vss over m2|saeb|n1|sae|n2|va, with the transmission
-    # gate wider than the feedback. Here saeb crosses on metal1 and sae on poly.
-    place $shift_x [expr {$base - 13.16}] 1
-    strip n -0.145 -0.84 $w_slave_gate {c g 0.16}
-    strip n 0.41 -0.84 $w_slave_feedback {c 0.185 g g c}
-    rect poly 0.88 -1.115 1.03 -0.84
-    poly_contact 0.895 -1.115
-    mcon 0.895 -1.115
-    rect m1 0.825 -2.13 0.965 -1.0
-    rect m1 0.1 -2.13 0.965 -1.9
-    mcon 0.215 -2.015
-    via1 0.456 -2.015 x
-    rect poly 0.14 -1.64 0.29 -0.84
-    rect poly 0.14 -1.64 1.03 -1.49
-    rect poly 0.88 -2.34 1.03 -1.49
-    rect poly 0.14 -2.34 0.29 -2.015
-    poly_contact 0.215 -2.015
-    rect poly 1.24 -2.76 1.39 -0.84
-    rect li 0.47 -2.715 0.64 -0.465
-    mcon 0.0 -0.42
-    rect m1 -0.27 -0.565 0.115 -0.275
-    rect m1 -0.27 -2.905 -0.13 -0.275
-    mcon 1.53 -0.63
-    rect m1 0.77 -0.745 1.645 -0.515
-    via1 0.9 -0.63
+    strip p -0.145 -3.67 $wp_master {c g g c}
+    mcon 0.79 -3.46
+    rect m1 0.675 -3.62 1.795 -3.3
+    via1 1.3 -3.46
+    # n tap kept 0.38 um of implant from the feedback nmos. Closer, Magic bridges the gap with an
+    # nsdm strip narrower than the kit's deck allows.
+    rect nsd 1.57 -3.67 1.79 -3.17
+    cut nsc 1.68 -3.42
+    li_pad 1.68 -3.42
+    mcon 1.68 -3.46
+    rect poly 0.14 -4.06 0.29 -3.8
 
-    rect nwell -0.325 -7.0 2.045 -2.16
-    strip p -0.145 [expr {-2.34 - $w_slave_gate}] $w_slave_gate {c g 0.16}
-    strip p 0.41 -2.76 $w_slave_feedback {c 0.185 g g c}
-    mcon 0.0 -2.76
-    rect m1 -0.27 -2.905 0.115 -2.615
-    mcon 1.53 -2.55
-    via1 1.3 -2.55
-    rect m1 1.17 -2.665 1.645 -2.435
+    strip n -0.145 -4.61 $wn_feedback {c g g c}
+    mcon 0.79 -4.4
+    via1 0.9 -4.4
+    rect poly 0.5 -4.835 1.735 -4.685
+    poly_contact 1.6 -4.85
+    mcon 1.6 -4.85
+    via1 1.72 -4.85
 
-    # sae from its track to the slave and to the inverter that makes saeb
-    rect poly 0.88 -3.92 1.03 -2.76
-    poly_contact 0.895 -3.92
-    mcon 0.895 -3.92 x
-    rect m1 0.1 -4.035 1.85 -3.805
-    via1 1.72 -3.92
-    rect poly 0.14 -4.43 0.29 -4.105
-    poly_contact 0.215 -4.105
-    mcon 0.215 -4.105
-    rect poly 1.24 -4.43 1.39 -2.76
+    # m1 joins the four strips on li, then runs down on metal1 to the master inverter's gate
+    rect li -0.085 -4.565 0.085 -0.855
+    mcon 0.0 -3.93 x
+    rect m1 -0.115 -4.045 0.39 -3.815
+    rect m1 0.16 -6.185 0.39 -3.815
 
-    # saeb inverter saeb|sae|va and output inverter va|n2|q, over the same to vss
-    strip p -0.145 [expr {-4.43 - $wp_clock}] $wp_clock {c g c}
-    strip p 0.955 [expr {-4.43 - $wp_out}] $wp_out {c g c}
-    mcon 0.43 -4.85
-    mcon 1.1 -4.85
-    rect m1 0.315 -4.995 1.43 -4.705
-    via1 1.3 -4.85
-    rect nsd 0.365 -6.82 0.685 -6.38
-    cut nsc 0.525 -6.6
-    rect li 0.44 -6.765 0.61 -6.435
-    rect li 0.345 -6.765 0.61 -6.07
-    rect li -0.085 -7.595 0.085 -6.07
-    mcon 0.0 -6.62
-    rect m1 -0.115 -6.735 0.616 -6.505
-    via1 0.456 -6.62 x
-    strip n -0.145 [expr {-7.34 - $wn_clock}] $wn_clock {c g c}
-    strip n 0.955 [expr {-7.34 - $wn_out}] $wn_out {c g c}
-    rect poly 0.14 -7.47 0.29 -6.24
-    rect poly 1.24 -7.21 1.39 -6.56
-    rect li 1.445 -7.38 1.615 -6.39
-    mcon 0.43 -7.76
-    mcon 1.1 -7.76
-    rect m1 0.315 -7.905 1.215 -7.615
-    via1 0.9 -7.76
-    mcon 1.53 -8.02
-    rect m1 1.415 -8.165 1.85 -7.875
-    via1 1.72 -8.02
+    # m2 from the feedback gates down the left edge
+    rect poly -0.05 -5.07 0.22 -4.74
+    rect poly 0.14 -4.9 0.29 -4.7
+    cut pc 0.085 -4.905
+    li_pad 0.085 -4.905
+
+    # master inverter m2|m1|vss over m2|m1|va, saeb inverter saeb|sae|vss over saeb|sae|va
+    strip n -0.145 -5.87 $wn_master_inv {c g c}
+    strip n 0.845 -5.87 $wn_clock {c g c}
+    rect li 0.345 -5.745 0.735 -5.575
+    mcon 0.65 -5.66
+    mcon 1.42 -5.66
+    rect m1 0.535 -5.82 1.535 -5.5
+    via1 0.9 -5.66
+    rect li 0.905 -5.3 1.345 -5.13
+    rect li 0.905 -5.6 1.075 -5.13
+
+    rect poly 0.14 -6.4 0.29 -5.9
+    rect poly 1.13 -6.4 1.28 -5.9
+    rect poly 0.205 -6.35 0.475 -6.02
+    cut pc 0.34 -6.185
+    li_pad 0.34 -6.185
+    mcon 0.34 -6.185
+    rect poly 1.195 -6.35 1.465 -6.02
+    cut pc 1.33 -6.185
+    li_pad 1.33 -6.185
+    mcon 1.33 -6.185
+    rect m1 1.215 -6.3 1.85 -6.07
+    via1 1.72 -6.185
+    rect li 0.905 -6.92 1.075 -5.66
+
+    rect nwell -0.325 -8.2 2.045 -6.25
+    strip p -0.145 -8.02 $wp_master_inv {c g c}
+    strip p 0.845 -7.36 $wp_clock {c g c}
+    mcon 0.43 -7.25
+    rect m1 0.315 -7.365 1.43 -7.135
+    via1 1.3 -7.25
+    mcon 1.42 -6.92
+    rect m1 1.17 -7.41 1.535 -6.76
+    via1 1.3 -6.92
+    rect li -0.085 -7.94 0.085 -4.74
+
+    # saeb from its inverter up to the master's clock gates
+    rect li 1.175 -5.3 1.345 -3.16
+
+    # p tap beside the master's input nmos, n tap under the saeb pmos
+    rect psd 1.55 -1.3 1.85 -0.75
+    cut psc 1.7 -1.025
+    li_pad 1.7 -1.025
+    mcon 1.7 -1.025
+    rect m1 0.77 -1.135 1.815 -0.905
+    rect nsd 1.4 -8.0 1.83 -7.63
+    cut nsc 1.615 -7.815
+    li_pad 1.615 -7.815 x
+    mcon 1.615 -7.815 x
+    rect m1 1.3 -7.93 1.6 -7.35
+
+    # m1 leaves on the rbl track for the slave's pull-up
+    via1 0.456 -5.0
+
+    # slave stacks n2|m1|sx2|m1|sc|sae|vss, m1 and sae on poly from the master and saeb inverters.
+    # The 2 um sae device steps out from the 1.68 um stack at sc, whose contact moves 0.13 um away
+    # from the last m1 gate so that the wider diffusion clears that gate's poly end.
+    place $shift_x [expr {$base - 13.1}] 1
+    strip n -0.145 [expr {-$wn_n2_stack}] $wn_n2_stack {c g c g 0.13 c}
+    strip n 0.845 [expr {-$wn_slave_clock}] $wn_slave_clock {c g c}
+    rect poly 0.14 0.1 0.29 0.45
+    rect poly 0.14 0.1 0.72 0.25
+    rect poly 1.13 0.13 1.28 1.11
+    mcon 1.42 -1.3
+    rect m1 0.77 -1.415 1.535 -1.185
+    via1 0.9 -1.3
+
+    # m2 from the master's left edge, across the top of the stacks and down the right edge
+    rect li -0.085 0.215 0.085 0.7
+    rect li -0.085 0.215 1.845 0.385
+    rect li 1.675 -2.415 1.845 0.385
+
+    # second stack sc|m2|sx1|m2|n1, its gates joined over it to m2
+    strip n 0.285 -3.41 $wn_n1_stack {c g c g c}
+    rect poly 0.57 -2.49 1.895 -2.34
+    poly_contact 1.76 -2.415
+
+    # sc joins the two stacks, sx2 crosses the second stack on metal1
+    rect li 0.905 -2.47 1.075 -1.96
+    rect li 0.345 -2.47 1.075 -2.3
+    rect li 0.345 -2.825 0.515 -2.3
+    mcon 0.43 -1.4
+    rect m1 0.315 -3.69 0.545 -1.4
+    rect m1 0.315 -3.69 1.405 -3.4
+    mcon 1.29 -3.545
+
+    # feedback devices sx1|n1|va|n2|sx2
+    strip n 0.285 -4.3 $wn_stack_feedback {c g c g c}
+    rect li 0.775 -3.6 0.945 -3.155
+    rect li 0.345 -3.6 0.945 -3.43
+    rect li 0.345 -3.925 0.515 -3.43
+    rect li 1.205 -3.925 1.375 -3.38
+    mcon 0.86 -4.09
+    rect m1 0.745 -4.205 1.43 -3.975
+    via1 1.3 -4.09
+
+    # n1 from the second stack down the right edge, n2 from the first down the left edge
+    rect li 1.205 -3.155 1.805 -2.825
+    rect li 1.635 -5.225 1.805 -2.825
+    rect li -0.085 -6.6 0.085 -1.64
+
+    # keeper nmos n2|n1|vss|n2|n1, n2 contacted on its gate column above
+    strip n 0.285 -5.27 $wn_keeper {c g c g c}
+    rect poly 0.57 -4.72 0.72 -4.43
+    poly_contact_x 1.075 -4.575
+    rect li -0.085 -4.66 1.24 -4.49
+    rect li 0.345 -4.895 0.515 -4.66
+    rect li 1.205 -5.225 1.805 -4.895
+    mcon 0.86 -5.06
+    via1 0.9 -5.06
+
+    # keeper pmos n2|n1|va|n2|n1, n1 contacted on its gate column above
+    rect nwell -0.325 -9.83 2.045 -5.61
+    strip p 0.285 -6.29 $wp_keeper {c g c g c}
+    rect poly 0.57 -5.75 0.72 -5.4
+    poly_contact_x 0.645 -5.545
+    rect li 0.48 -5.63 1.375 -5.46
+    rect li 1.205 -5.915 1.375 -5.225
+    rect poly 1.0 -6 1.15 -5.4
+    rect li -0.085 -6.245 0.515 -5.915
+
+    # pull-up and output pmos n2|m1|sp|n1|va|n2|q
+    strip p -0.145 -9.06 $wp_pullup {c g c g c g c}
+    rect poly 0.57 -6.69 0.72 -6.42
+    rect poly 1.0 -6.69 1.15 -6.42
+    rect li 0.775 -6.6 0.945 -6.245
+    mcon 0.86 -7.45
+    rect m1 0.745 -7.565 1.43 -7.335
+    via1 1.3 -7.45
+
+    # n tap under the pull-up, and m1 from the rbl track to the pull-up's gate
+    rect nsd 1.43 -9.65 1.865 -9.33
+    cut nsc 1.65 -9.49
+    li_pad 1.65 -9.49
+    mcon 1.65 -9.49 x
+    rect m1 1.17 -9.65 1.795 -9.33
+    via1 1.3 -9.49
+    rect poly 0.14 -9.4 0.29 -9.15
+    poly_contact 0.215 -9.4
+    mcon 0.215 -9.4
+    via1 0.456 -9.4
+    rect m1 0.1 -9.515 0.586 -9.285
+
+    # output nmos vss|n2|q, q down to its pin on the wblb track
+    strip n 0.715 -11.37 $wn_out {c g c}
+    rect poly 1.0 -10.04 1.15 -9.19
+    rect li 1.205 -10.21 1.375 -9.02
+    mcon 0.86 -10.95
+    via1 0.9 -10.95
+    mcon 1.29 -10.55
+    rect m1 1.29 -10.665 1.72 -10.435
+    via1 1.72 -10.55
 
     # p tap along the column's bottom edge
-    rect psd -0.28 -8.91 2.0 -8.61
-    cut psc 0.43 -8.76
-    cut psc 1.1 -8.76
-    rect li 0.345 -8.925 0.515 -7.595
-    rect li 1.015 -8.925 1.185 -7.38
+    rect psd -0.28 -11.94 2.0 -11.64
+    cut psc 0.86 -11.79
+    li_pad 0.86 -11.79
+    rect li 0.775 -11.79 0.945 -11.33
 }
 
 load column
@@ -454,7 +524,7 @@ foreach x [list $track_vss $track_va] {
 
 write_driver 0.0
 sense_latch -24.12
-set column_bottom -46.35
+set column_bottom -49.16
 place $shift_x 0.0 1
 track $track_wbl $bitline_width -0.91 0.0
 track $track_wblb $bitline_width -17.46 0.0
@@ -462,11 +532,11 @@ track $track_rbl $bitline_width -28.05 0.0
 track $track_vss 0.26 $column_bottom 0.0
 track $track_va 0.26 $column_bottom 0.0
 
-# d and q pins, sae and saeb down the latch
+# d and q pins, sae in the master, m1 down to the slave
 track $track_wbl 0.26 $column_bottom -22.51
-track $track_wblb 0.26 $column_bottom -45.14
-track $track_wblb 0.26 -41.36 -29.635
-track $track_rbl 0.26 -44.03 -31.5
+track $track_wblb 0.26 $column_bottom -47.61
+track $track_wblb 0.26 -34.965 -31.08
+track $track_rbl $bitline_width -46.78 -33.62
 
 # ports
 place $shift_x 0.0 1

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from varbank.netlist import path_between  # noqa: E402
-from varbank.patterns import NOMINAL_CODE  # noqa: E402
+from varbank import capture  # noqa: E402
 
 BLOCK = """* test block
 .subckt block a en y va vss
@@ -53,12 +53,30 @@ def test_control_gates_sae_with_the_read_phase():
     assert stage[-1][2] == "sae"
 
 
-def test_sense_margin_follows_control_and_the_nominal_code():
-    deck = generator().sense_margin().splitlines()
+def pwl_levels(line, at_ns):
+    """Level (0 or 1) of a PWL source line of the generated decks at a time inside a flat stretch."""
+    points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(text.rstrip("n")) for text in points[0::2]]
+    levels = [0 if text == "0" else 1 for text in points[1::2]]
+    level = levels[0]
+    for time, value in zip(times, levels):
+        if time <= at_ns:
+            level = value
+    return level
+
+
+def test_capture_follows_control_and_steps_the_code_between_reads():
+    deck = generator().capture().splitlines()
     text = (ROOT / "circuits" / "control.spice").read_text()
     for source, target in (("rdb", "rd"), ("rdb", "pre_b"), ("sae_raw", "sae")):
         for words in path_between(text, "control", source, target, side_inputs=("rd",)):
             assert " ".join("0" if word == "vss" else word for word in words) in deck
-    levels = {line.split()[0]: line.split()[-1] for line in deck if line.startswith("vtrim")}
-    code = sum(1 << bit for bit in range(3) if levels[f"vtrim{bit}"] == "{vdd}")
-    assert code == NOMINAL_CODE - 1
+    sources = {line.split()[0]: line for line in deck if line.startswith(("vtrim", "vpl", "vrdb"))}
+    for index, read in enumerate(capture.reads()):
+        middle = capture.phase_start_ns(index) + capture.PHASE_NS / 2
+        code = sum(pwl_levels(sources[f"vtrim{bit}"], middle) << bit for bit in range(3))
+        assert code == read.code
+        assert pwl_levels(sources[f"vpl{read.row}"], middle) == 1
+        assert pwl_levels(sources[f"vpl{1 - read.row}"], middle) == 0
+        assert pwl_levels(sources["vrdb"], middle) == 0
+        assert pwl_levels(sources["vrdb"], middle + capture.SLOT_NS / 2) == 1

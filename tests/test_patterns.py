@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from varbank.patterns import (BITS, DISTINCT_WORDS, PERIOD_NS, STANDBY_NS, WORDS,  # noqa: E402
                               address_step_cycles, checkerboard, clock_rise_ns, cross_rw_cycles, input_change_ns,
                               macro_rw_cycles, macro_words_cycles, phase_windows, sample_ns, stop_ns)
-from varbank.readback import score, stray_wordline_peak  # noqa: E402
+from varbank.readback import wrong_bits, score, stray_wordline_peak  # noqa: E402
 
 
 def columns(words):
@@ -112,6 +112,16 @@ def test_one_flipped_bit_counts_once():
     last_read = max(index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we)
     words[last_read] ^= 1 << 5
     assert scored(cycles, words) == (1, 0)
+
+
+def test_wrong_bits_name_the_cycle_row_and_bit():
+    cycles = macro_rw_cycles()
+    words = run_memory(cycles)
+    last_read = max(index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we)
+    words[last_read] ^= 1 << 5
+    time, traces = traces_of(cycles, words)
+    expected = cycles[last_read].data >> 5 & 1
+    assert wrong_bits(cycles, time, traces, 0.65) == [(last_read, cycles[last_read].address, 5, expected)]
 
 
 def test_stuck_dout_fails_every_other_bit():

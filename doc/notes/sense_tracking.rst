@@ -23,3 +23,16 @@ whose output is sae_raw. The code switches gate capacitors of weight 1, 2 and 4
 onto that node through pmos switches, so each step is a fraction of the
 bitline's own delay. sae at code 4 then falls 0.7 to 0.8 ns after the nominal
 trip at every corner, and the steps are 0.12 to 0.19 ns.
+
+The switched gate capacitors were MOS capacitance standing in for RBL metal,
+which no corner moves against the metal, and the replica was not drawn (design
+review, S5 and S7).
+
+Fix: the delay is one starved discharge of replica RBL metal. The replica RBL
+is drawn with the column's metal and length over 16 read-port copies, two of
+them on the replica RWL at Vmax, and feeds a sense inverter drawn as the
+column's is. Code segments of that metal, 1, 2 and 4 units of 73 um, join it
+through transmission gates whose nmos gates are driven from Vmax, so every step
+is the same port current into the same metal. A further 70 um of metal in its
+own column delays every code by the same time. The steps' range over the
+corners is in the note "Sense delay steps outside 0.1 to 0.2 ns".

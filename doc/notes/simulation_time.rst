@@ -223,3 +223,31 @@ In all about 570 CPU-minutes, which is 71 minutes on 8 cores with no packing
 loss, so the 60-minute budget cannot be met with every row, corner and sample
 kept. The fault's rerun of vmin_model comes after every row and adds most of
 the 6.7 minutes at the end.
+
+Read capture and the drawn sense delay
+--------------------------------------
+
+The capture bench replaces sense_margin (250 runs, 17 CPU-minutes on the quiet
+run of 386fe70) and sense_rbl. It reads one extracted column with the drawn
+sense delay at every code, 25 reads of 20 ns in one transient a sample, at
+every corner and both temperature ends: 500 runs and one typical run. None of
+its runs is a whole-macro run, so it takes none of the six 3 GB slots, and a
+run holds about 0.3 GB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU seconds
+   * - capture sample, 0.05 ns step ceiling (fs_cold, -40 C, sample 1)
+     - 33
+   * - the same, trtol 1 and a 0.25 ns ceiling (the bench as committed)
+     - 24
+   * - the same, 0.025 ns ceiling (the reference for the step's error)
+     - 60
+
+These were timed with `/usr/bin/time` on 2026-12-25 while about 15 other
+simulations shared the 8 cores, so a quiet CI takes less. At 24 s the capture
+adds about 200 CPU-minutes, 33 minutes of six jobs. signoff/sense_delay.toml
+runs ten short decks of the block alone and took 14 s of simulation in its
+run.

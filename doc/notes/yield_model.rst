@@ -10,7 +10,7 @@ Magic extraction and the other blocks are their schematics.
 Mechanisms
 ----------
 
-Each mechanism is a margin with a mean and a sigma over an array of
+Each mechanism is a margin with a mean and a sigma over arrays of
 independently drawn instances in one run, and fails with its Gaussian tail
 Q(mean / sigma). A bit fails if any mechanism fails, 1 - prod(1 - p). A
 failure of 1e-6 is a margin 4.75 sigma above zero.
@@ -32,39 +32,73 @@ failure of 1e-6 is a margin 4.75 sigma above zero.
    * - read ratio
      - ln(I_read / (15 I_leak)) - ln 20, with 20 the read current row's floor
      - 64 read ports storing 0, RBL swept with RWL at Vmax and at 0 (DC)
-   * - 0-read
-     - t_sae - t_ready, where t_ready = t_rwl_on + C_rbl integral dV / I(V) from
-       the trip to Va + t_resolve
-     - the read ports' I(V), 64 sense latches' trips (DC, sae high),
-       C_rbl and t_resolve from the extracted column, t_sae and t_rwl_on from
-       the periphery
+   * - 0-read after a 1
+     - t_sae - t_m2, where t_m2 = t_rwl_on + C_rbl integral dV / I(V) from Va
+       to the latch's trip + t_resolve
+     - the read ports' I(V); 64 sense latches, each with its trip (DC, sae
+       high) and its resolve time in a 0-read after a 1; 50 sense delays,
+       each with its own sae gate, for t_sae; C_rbl from the extracted column,
+       t_rwl_on from the periphery
    * - 1-read
      - Va - V_trip - 15 I_leak t / C_rbl, with t from the wordline's half swing
-       to sae
+       to the mean sae
      - the same
    * - capture
      - the read's data is not at dout within the 10 ns read phase: fails
        outright
      - the access time below
 
-The noise of the sense inverter is added to the trip's sigma. ngspice has no
-periodic noise analysis, so it is an estimate from .noise: the inverter's
-output noise at its trip, integrated from 1 kHz to 100 GHz and referred to the
-RBL by its DC gain there (3 to 6 mV). The low-frequency part makes the estimate
-high.
+The 0-read is judged as the capture bench judges it: the read fails when sae
+rises through Va/2 before the master's output m2 has crossed Va/2 toward the
+value of a 0. Its mean is mean(t_sae) - mean(t_m2) and its sigma
+sqrt(sigma(t_sae)^2 + sigma(t_m2)^2 + sigma_noise^2), since t_sae and t_m2
+come from different arrays. Instance i of t_m2 is port i discharging the
+bitline to latch i's own trip, then latch i resolving. All times run from rd
+through Va/2.
+
+The latch array sees the bitline as a source. At each Va a DC sweep with sae
+high (the master closed) gives each latch's trip. A transient then pulses sae
+with the bitline precharged, so that every slave holds a 1, and drops the
+bitline along the column's own discharge through the mean port,
+t(V) = C_rbl integral dV / I(V), with sae low. t_resolve is the time from the
+bitline crossing a latch's trip to its m2 crossing Va/2; the direction of m2 is
+read from the waveform, so it does not depend on the latch's polarity. A
+master that does not resolve within 3 ns of the bitline reaching 0.2 V fails
+the level.
+
+The replica array copies the sense delay with the control block's sae gate
+after it, each loaded with the macro's sae net (16 latches' gates, 16 columns
+of extracted sae wire and the wire across the array). rd follows the periphery
+deck's own rd edge at that Va. t_sae is the time from rd to each copy's sae.
+
+The noise of the sense inverter is added to the trip's sigma, and as a time
+C_rbl sigma_v / I(trip) to the 0-read's. ngspice has no periodic noise
+analysis, so it is an estimate from .noise: the inverter's output noise at its
+trip, integrated from 1 kHz to 100 GHz and referred to the RBL by its DC gain
+there (3 to 6 mV). The low-frequency part makes the estimate high.
 
 The wordline's current is counted from 90% of Vmax on (t_rwl_on), which leaves
-out the little that flows while it rises. t_resolve runs from the RBL at the
-trip to the latch's master node (m1) at half Va, after which the master keeps
-the value when sae closes it. Both err slow.
+out the little that flows while it rises, and the resolve time is taken with
+the mean port's discharge slope for every latch. The first errs slow, the
+second leaves out the small spread that the port's slope adds to the latch.
 
 Access time is the sum of the read chain's stages, clk to rd, rd to sae_raw at
 the code, sae_raw to sae, and sae to dout. The first three come from a deck of
 the control block, the row decoder, one read wordline driver and the sense
-delay, with the 16 columns as capacitance on the wordline and the periphery
-nets, in a read after a write (the slow case of the access time). The last is
-the extracted column's latch, clocked through a copy of the sae gate and
-loaded by the 15 other latches.
+delay, with the 16 columns as gates and extracted wire on the wordline and the
+periphery nets, in a read after a write (the slow case of the access time).
+The last is the extracted column's latch, clocked through a copy of the sae
+gate and loaded by the 15 other latches and their wire.
+
+Mismatch in every run
+---------------------
+
+The arrays draw mismatch in every run of the bench, because their spread is
+what the model reads. In a sample run the header already switches mismatch on.
+In a run without samples the bench writes a copy of the header with
+MC_MM_SWITCH set to 1 and the run's own fixed seed, and only the arrays read
+it. The periphery, column and noise decks and the transistor comparisons use
+the run's own header.
 
 Trim and Vmin
 -------------
@@ -75,25 +109,186 @@ middle of the longest passing run is chosen. vmin_v is the lowest swept Va at
 which per-bit failure is under 1e-6, at that code, with every higher swept Va
 passing. Va is swept from 1.0 to 1.8 V in steps of 0.1 V. A level at which a
 block stops working (a read-path edge missing, a latch that does not trip
-between 0.3 and 0.8 of Va, dout that does not follow the latch) fails.
+between 0.3 and 0.8 of Va, a master that does not take the 0, a sense delay
+that gives no sae, dout that does not follow the latch) fails. A sample run at
+a Va off that grid (signoff's --at vdd) evaluates the model at that Va alone
+and prints no vmin_v; the model check uses it.
 
-The mismatch arrays are drawn only in signoff's sample runs. vmin_model runs
-two samples at ss_cold, and the bench's runs without mismatch print only the
-access error.
+Every level prints a line of the 0-read margin's mean and sigma and the 0-read
+and 1-read failures, which the model check reads.
 
 Access against the transistors
 ------------------------------
 
 At each corner's own conditions the bench runs column_slice, with the extracted
-column, at codes 3, 4 and 5, in reads after writes with dout turning both ways.
-access_error_pct is the largest difference from the model over those codes. A
-wrong read prints nothing.
+column, at codes 3, 4 and 5, in reads after writes with dout turning both ways,
+and the whole macro at the model's own code in the trim bench's write-then-read
+sequence (python/varbank/macro.py). access_error_pct is the largest difference
+from the model over those four runs. A wrong read prints nothing. The macro
+runs last and alone, because it holds about 3 GB.
 
-column_slice loads clkb with the other columns' data flip-flops as
-capacitance, as the model does. The whole macro, whose 16 flip-flops switch on
-clkb, reads 0.3 to 0.55 ns slower than column_slice at code 4 (the trim
-bench's access_ns), so the model is compared with column_slice and not with
-that figure.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model code
+     - Model at that code (ns)
+     - var_bank (ns)
+     - column_slice, codes 3, 4, 5 (ns)
+     - access_error_pct
+   * - tt
+     - 4
+     - 3.786
+     - 3.984
+     - 3.596, 3.771, 3.923
+     - 4.97
+   * - ss_cold
+     - 4
+     - 5.348
+     - 5.540
+     - 5.215, 5.357, 5.480
+     - 3.47
+   * - ff_hot
+     - 4
+     - 3.041
+     - 3.092
+     - 2.845, 3.021, 3.201
+     - 1.65
+   * - fs_cold
+     - 4
+     - 2.388
+     - 2.364
+     - 2.190, 2.390, 2.589
+     - 1.03
+   * - sf_hot
+     - 4
+     - 2.299
+     - 2.246
+     - 2.121, 2.312, 2.484
+     - 2.35
+
+At Va 1.3 V the whole macro reads 0.07 to 0.21 ns slower than column_slice at
+code 4, and there it decides the figure. At Va 1.8 V it reads 0.02 to 0.07 ns
+faster. The sequences differ: the macro times the slowest of 16 bits, with din
+0 in every read.
+
+The comparison and the periphery deck keep the step ceilings of the other
+access benches, 0.1 ns, and 0.25 ns for the macro as in the trim bench. The
+figures move with the ceiling. At ss_cold, Va 1.3 V, code 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ceiling
+     - var_bank (ns)
+     - column_slice (ns)
+   * - 0.25 ns
+     - 5.540
+     -
+   * - 0.1 ns
+     -
+     - 5.357
+   * - 0.05 ns
+     - 5.206
+     - 5.302
+   * - 0.02 ns
+     - 5.198
+     - 5.290
+
+The macro's 0.25 ns ceiling puts 0.34 ns on its access time. In the periphery
+deck a 0.02 ns ceiling moved clk to rd by +0.12 ns and rd to sae_raw by
+-0.09 ns, 38 ps in all. The arrays run at 0.02 ns, so the 0-read margin takes
+the finer figure of sae.
+
+Vmin at ss_cold
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Va (V)
+     - 0-read margin, mean and sigma (ns), sample 1
+     - 0-read failure, samples 1 and 2
+   * - 1.1
+     - no master resolves, a read-path edge missing
+     - 1 (level fails)
+   * - 1.2
+     - -0.181, 0.276
+     - 0.74, 0.79
+   * - 1.3
+     - 0.471, 0.092
+     - 1.3e-7, 7.1e-9
+   * - 1.4
+     - 0.553, 0.056
+     - 1.3e-23, 1.0e-25
+
+vmin_v is 1.3 V in both samples, against 1.2 V before the 0-read followed the
+capture bench. At 1.2 V the masters take 1.94 ns (sigma 0.24 ns) from the
+bitline's trip to m2 against 0.80 ns (0.048 ns) at 1.3 V, and at 1.1 V none
+resolves: the master's transmission gate passes the rising level too slowly at
+slow and cold, the failure that the capture bench found on the transistors.
+The 0-read is the only mechanism near 1e-6 at 1.3 V and above.
+
+Model check
+-----------
+
+make model-check (benches/model_check.py) holds the model against the capture
+bench with mismatch at ss_cold, at the model's code, on sample 1 of the model:
+
+* at the model's Vmin, the mean and sigma of 50 capture samples' 0-read margin
+  against the model's own mean and sigma at that Va, with the 95% interval of
+  each (Student's t for the mean, chi-square for sigma);
+* at a Va where the model gives a 0-read failure of 0.1 to 0.5 a read, the
+  count of wrong 0-reads after a 1 and of wrong 1-reads after a 0 in 50
+  samples against the exact (Clopper-Pearson) 95% interval of that count's
+  rate. The Va is placed from the sweep, the normal quantile of the failure
+  taken as linear in Va, in at most three runs of the model.
+
+A count at 1e-6 a read decides nothing in 50 samples, so the count is not
+judged at Vmin. The check prints its tables and ends with 1 when the model lies
+outside an interval, and with 2 when a run or a figure is missing.
+
+Simulation time and memory
+--------------------------
+
+CPU minutes are ngspice's own, from the bench's cpu_minutes, on a quiet
+machine with two decks at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes
+     - Largest deck
+   * - without samples, tt (1.22 before the arrays and the macro)
+     - 3.89
+     - var_bank, 3.0 GB
+   * - without samples, ss_cold
+     - 3.70 and 4.07 (two runs)
+     - var_bank, 3.0 GB
+   * - without samples, ff_hot
+     - 4.59
+     - var_bank, 3.0 GB
+   * - without samples, fs_cold
+     - 6.34
+     - var_bank, 3.0 GB
+   * - without samples, sf_hot
+     - 6.34
+     - var_bank, 3.0 GB
+   * - sample run at ss_cold (two in CI)
+     - 6.48 and 6.96
+     - replica array, about 2.2 GB
+
+In all about 39 CPU-minutes a CI run. A var_bank run at a 0.05 ns ceiling took
+6.9 CPU-minutes and 3.9 GB, at 0.02 ns 12.5 minutes.
+
+The arrays cost more in setting up than in simulating: 64 sense delays with
+their sae gates took 78 s of subcircuit expansion against 2 s of transient
+analysis and held 2.8 GB, since every transistor with mismatch carries its own
+model cards. Each array is therefore one deck for every level and code, which
+changes Va, the trim pins, rd and the bitline by alter of its sources and their
+PWL vectors, never by alterparam and reset (a reset cost 31 s of expansion
+again).
 
 Failures on the way
 -------------------
@@ -114,3 +309,20 @@ Failures on the way
   took the RBL at the trip as the read's end. It passed code 0 at 1.3 V and
   125 C, which fails March C- on the transistors. The wordline ramp and the
   latch's resolve time were added.
+- The model then counted a 0-read as captured when m1 passed Va/2, a time from
+  one column run without mismatch, and took t_sae from the periphery deck, one
+  draw in a sample run. It gave 1.2 V with a 0-read failure near 1e-25 there,
+  where 8 of 30 transistor samples lost a 0 after a 1. The 0-read now follows
+  m2 in a 0-read after a 1 over 64 latches and takes t_sae from 50 drawn sense
+  delays. The replica's spread is the largest part of the margin's sigma
+  (0.064 ns of 0.067 ns at code 4, 1.3 V and 125 C).
+- The slices and the model's decks gave each missing column 0.456 fF of sae,
+  we_en and pre_b wire, where the extracted column carries 4.775, 4.828 and
+  0.902 fF, and the model was compared with column_slice alone: 10% short of
+  the macro at tt. The loads now take the extracted wire (circuits/generate.py,
+  held to the extraction by tests/test_slice_loads.py), and the macro is in
+  the comparison.
+- The replica array's mean sae at ss_cold, 1.3 V was 65 ps earlier than the
+  periphery deck's. The periphery deck's 0.1 ns step ceiling makes its rd to
+  sae_raw 90 ps long; the array without mismatch at 0.02 ns gave 2.177 ns, the
+  periphery deck at 0.02 ns 2.157 ns.

@@ -116,20 +116,51 @@ def discharge_time(capacitance, rbl, current, va, trip):
     return capacitance * float(np.sum(np.diff(levels) * (inverse[1:] + inverse[:-1]) / 2.0))
 
 
-def zero_read_failure(sae_time, ready_times, noise_times):
-    """0-read: the RBL must reach the sense trip, and the latch hold the result, before sae.
+def master_times(rwl_on, discharges, resolves):
+    """When each instance's master has taken a 0: t_m2,i = t_rwl_on + t_discharge,i + t_resolve,i.
 
-    margin_i = t_sae - t_ready,i, with the latch's noise as a time
-    sigma_noise,i = C sigma_v / I(trip) added in quadrature to the spread of the margins.
+    t_discharge,i takes the rbl from va to latch i's own trip through port i, and t_resolve,i
+    runs from that trip to latch i's m2 through va/2, in a 0-read after a 1.
     """
-    margins = [sae_time - _finite(time, "ready time") for time in ready_times]
-    mean, sigma = mean_sigma(margins, "0-read margin")
-    noise = float(np.mean(noise_times))
-    return gaussian_tail(mean, math.hypot(sigma, noise))
+    discharges = [_finite(time, "discharge time") for time in discharges]
+    resolves = [_finite(time, "resolve time") for time in resolves]
+    if len(discharges) != len(resolves):
+        raise ValueError(f"{len(discharges)} discharge times against {len(resolves)} resolve times")
+    rwl_on = _finite(rwl_on, "wordline time")
+    return [rwl_on + discharge + resolve for discharge, resolve in zip(discharges, resolves)]
 
 
-def droop_failure(va, trips, leaks_a, sae_after_rwl, capacitance, noise_v, ports=UNSELECTED_PORTS):
-    """1-read: the floating RBL must stay above the sense trip until sae.
+def zero_read_margin(sae_times, masters, closings, noise_times):
+    """0-read after a 1, judged as the capture bench judges it: margin = t_sae + t_close,i - t_m2,i.
+
+    Latch i's master closes when its own saeb falls through va/2, t_close,i after sae rises
+    through va/2. t_close,i and t_m2,i belong to one latch and are taken together; t_sae comes
+    from an independent replica array, and the latch's noise enters as a time
+    sigma_noise,i = C sigma_v / I_i(trip):
+    mean = mean(t_sae) - mean(t_m2 - t_close)
+    sigma = sqrt(sigma(t_sae)^2 + sigma(t_m2 - t_close)^2 + mean(sigma_noise)^2)
+    """
+    masters = [_finite(time, "master time") for time in masters]
+    closings = [_finite(time, "closing delay") for time in closings]
+    if len(masters) != len(closings):
+        raise ValueError(f"{len(masters)} master times against {len(closings)} closing delays")
+    sae_mean, sae_sigma = mean_sigma(sae_times, "sae time")
+    lag_mean, lag_sigma = mean_sigma([master - closing for master, closing in zip(masters, closings)],
+                                     "master time less closing delay")
+    noise = np.asarray(noise_times, dtype=float)
+    if noise.size == 0 or not np.all(np.isfinite(noise)) or np.any(noise < 0):
+        raise ValueError("noise times must be finite and not negative")
+    sigma = math.sqrt(sae_sigma**2 + lag_sigma**2 + float(noise.mean()) ** 2)
+    return sae_mean - lag_mean, sigma
+
+
+def zero_read_failure(sae_times, masters, closings, noise_times):
+    """Q(mean / sigma) of the 0-read margin t_sae + t_close - t_m2."""
+    return gaussian_tail(*zero_read_margin(sae_times, masters, closings, noise_times))
+
+
+def droop_failure(va, trips, leaks_a, closing_after_rwl, capacitance, noise_v, ports=UNSELECTED_PORTS):
+    """1-read: the floating RBL must stay above the sense trip until the master closes.
 
     margin = va - V_trip - ports x I_leak x t / C
     mean = va - mean(V_trip) - ports x mean(I_leak) x t / C
@@ -137,7 +168,7 @@ def droop_failure(va, trips, leaks_a, sae_after_rwl, capacitance, noise_v, ports
     """
     trip_mean, trip_sigma = mean_sigma(trips, "sense trip")
     leak_mean, leak_sigma = mean_sigma(np.abs(leaks_a), "leakage")
-    scale = sae_after_rwl / capacitance
+    scale = closing_after_rwl / capacitance
     mean = va - trip_mean - ports * leak_mean * scale
     sigma = math.sqrt(trip_sigma**2 + noise_v**2 + ports * (leak_sigma * scale) ** 2)
     return gaussian_tail(mean, sigma)
@@ -158,15 +189,17 @@ def capture_failure(access_ns, phase_ns=READ_PHASE_NS):
     return 0.0 if access_ns <= phase_ns else 1.0
 
 
-def access_error_pct(model_ns, transistor_ns, least_codes=3):
-    """Largest |model - transistors| / transistors over the codes that read correctly, in percent.
+def access_error_pct(model_ns, slice_ns, macro_ns, least_codes=3):
+    """Largest |model - transistors| / transistors in percent, over the slice's codes and the macro's.
 
-    transistor_ns holds only the codes that read correctly; None with fewer than least_codes.
+    slice_ns maps each code that column_slice read correctly to its access time, and macro_ns
+    the model's chosen code to the whole macro's. A wrong read is left out, so the figure is
+    None with fewer than least_codes slice codes or without the macro.
     """
-    if len(transistor_ns) < least_codes:
+    if len(slice_ns) < least_codes or len(macro_ns) != 1:
         return None
     errors = []
-    for code, measured in sorted(transistor_ns.items()):
+    for code, measured in [*sorted(slice_ns.items()), *macro_ns.items()]:
         if code not in model_ns:
             raise ValueError(f"the model has no access time at code {code}")
         measured = _finite(measured, f"access at code {code}")

@@ -78,7 +78,7 @@ def stop_ns(cycles, standby_ns=STANDBY_NS):
     return clock_rise_ns(len(cycles)) + standby_ns
 
 # sense-delay code chosen by the trim bench at tt, used by the whole-macro bench
-NOMINAL_CODE = 4
+NOMINAL_CODE = 3
 
 
 def address_step_cycles():

@@ -65,12 +65,20 @@ def score(cycles, time_ns, traces, threshold, bits=BITS):
     if time_ns[-1] < last:
         raise ValueError(f"waveform ends at {time_ns[-1]:.1f} ns, before the last sample at {last:.1f} ns")
 
-    compared = len(reads) * bits
-    right = 0
-    for index in reads:
+    return len(wrong_bits(cycles, time_ns, traces, threshold)), stray_crossings(cycles, time_ns, traces, threshold)
+
+
+def wrong_bits(cycles, time_ns, traces, threshold):
+    """(cycle, address, bit, expected) of every bit read back wrong."""
+    wrong = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.ce or cycle.we:
+            continue
         word = word_at(time_ns, traces, threshold, sample_ns(index))
-        right += bits - bin(word ^ cycles[index].data).count("1")
-    return compared - right, stray_crossings(cycles, time_ns, traces, threshold)
+        for bit in range(len(traces)):
+            if (word ^ cycle.data) >> bit & 1:
+                wrong.append((index, cycle.address, bit, cycle.data >> bit & 1))
+    return wrong
 
 
 def wordline_name(we, row):

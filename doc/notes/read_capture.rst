@@ -1,0 +1,101 @@
+Read capture lost under mismatch
+================================
+
+A 0 read after a 1 was lost at ss, -40 C, Va 1.3 V at the lower neighbour of
+the nominal code. The sense inverter's output s rose about 0.4 ns after the
+bitline crossed its trip, but the master's 0.42 um transmission gate lifted the
+master node m1 only to about 0.78 V before sae rose: its nmos cuts off near Va
+less its threshold, and its pmos is weak at slow and cold. The master then
+closed unresolved and its feedback restored the old 1.
+
+No bench saw it. sense_margin started its latch at the value that each read
+expects and measured from the bitline's trip to sae, the trim bench has no
+mismatch and searches at 125 C where the latch is fast, and the yield model
+counted a read as captured when m1 passed Va/2 in one run without mismatch.
+
+Capture bench
+-------------
+
+The capture bench reads one extracted column at every trim code in one
+transient a sample. Row 0 stores 0 and row 1 stores 1, and the other 14 rows
+store 0 so that 15 read ports leak into a 1-read. sae comes from the real
+sense delay and sae gate, and sae and pre_b carry the other 15 columns' latches
+and precharge gates and their extracted wire. Each code gets a 0-read and a
+1-read, and a read of the 0 row at code 7 between them, so that every judged
+read starts with dout holding the opposite value.
+
+The master follows the precharged bitline before every read, so the two reads
+are judged differently:
+
+* 0-read: the time from the master's resolution (m2 through Va/2 toward the
+  value that it holds after a 0 is captured) to the closing of the master
+  (the latch's local saeb falling through Va/2);
+* 1-read: the bitline's level at that closing less the sample's own sense trip,
+  from a DC sweep of the column's bitline before the transient, and the slave's
+  flip from the opposite dout.
+
+Each read is also judged by its outcome, dout after the read. A read whose
+margin and outcome disagree is counted (capture_proxy_disagreements). Near
+the boundary the count is not zero: the master can still resolve after saeb
+has fallen half way, so a 0-read with a margin of a few picoseconds below zero
+can read right.
+
+The fix
+-------
+
+The master takes the sense inverter's output through a clocked inverter, which
+pulls m1 to either rail at slow and cold, and its slave is written by two nmos
+stacks that share one device on sae and are gated by m1 and m2 in Schmitt form,
+so a master that sits near its trip can't tip the slave (circuits/sense_latch.spice).
+
+The landed latch in the bench
+-----------------------------
+
+The bench's first version was run once on the landed latch and sense delay
+(commit 6698011) at ss_cold, 50 samples, with the macro's own read timing (read
+phase 8 ns, precharge 12 ns), through `signoff sim`. Its margin was taken to
+sae rather than to saeb and its step ceiling was 0.05 ns; the counts of wrong
+reads, which are read from dout, do not depend on either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0-reads after a 1 wrong
+     - 0-read margin, mean and sigma (ns)
+     - 1-reads after a 0 wrong
+   * - 0
+     - 50 of 50
+     - -6.17, 0.04
+     - 0 of 50
+   * - 1
+     - 46 of 50
+     - -5.57, 1.67
+     - 0 of 50
+   * - 2
+     - 22 of 50
+     - -1.51, 2.68
+     - 0 of 50
+   * - 3
+     - 2 of 50 (samples 31 and 34)
+     - 0.10, 1.24
+     - 0 of 50
+   * - 4
+     - 0 of 50
+     - 0.49, 0.10
+     - 0 of 50
+   * - 5 to 7
+     - 0 of 50 each
+     - 0.63 to 0.87, about 0.10
+     - 0 of 50 each
+
+Code 3 is the lower neighbour of the landed nominal code 4, so two of 50
+columns lose a 0 there, which is the fault. Seven of the 50 runs also failed the proxy check:
+at codes 1 and 2 m2 crossed Va/2 up to 0.13 ns after sae and the read was still
+right, because the gate kept lifting m1 while the feedback closed. The landed
+latch has no clean boundary between a resolved and an unresolved master.
+
+A first version of the bench gave the precharge only 4.5 ns. The sense delay's
+replica bitline then started each read below Va and fired early, and codes 3 to
+7 gave the same sae time, so the bench now checks that the column's bitline is
+precharged when each read starts.

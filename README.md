@@ -66,9 +66,12 @@ CPU table (about 570 CPU-minutes).
 | bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 ns; 0 | 0.6228 ns (slow Liberty), 0.2074 ns (fast Liberty), 0 | OpenROAD flow, sky130hd, 5% derate, 20 ns clock | routed |
 | planted faults crossed_read_wordlines, trim_with_ce_low, read_port_minimum_width | caught | caught by address_steps, bist_failures and vmin_model (1.4 V in both samples) | | |
 
-var_bank has no feedback amplifier and no self-biased block (the sense delay
-is a switched current-starved chain with no bias generator), so no stability
-or start-up row applies.
+var_bank has no feedback amplifier and no self-biased block, so no stability
+or start-up row applies. The sense delay is a starved discharge with no bias
+generator: two copies of the read port, on a replica read wordline at Vmax,
+discharge a replica RBL drawn with the column's metal and length into a copy of
+the column's sense inverter, and the trim code switches 1, 2 and 4 further
+units of that metal onto it through transmission gates.
 
 Access time is taken with din at 0 in the read cycles, since din switching at
 a read's edge lengthens the read (datasheet, section Operation).
@@ -83,7 +86,8 @@ the corners of the specification and holds each figure to its limit. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 what failed is on the pending list.
 
-The main check, the typical whole-macro write and read-back:
+The main check builds the netlists and layouts and runs the typical whole-macro
+write and read-back at 27 C:
 
     make check
 
@@ -95,10 +99,19 @@ The Verilog view against its testbench, which `make test` also runs:
 
     make verilog-test
 
-The drawn column is built into `build/` by Magic, which every configuration
-needs before `signoff run` (`signoff/column.toml` signs off the column alone):
+The drawn column and sense delay are built into `build/` by Magic, which every
+configuration needs before `signoff run` (`signoff/column.toml` and
+`signoff/sense_delay.toml` sign off each block alone):
 
     make layout
+
+Outside CI, two targets run transistors with mismatch against the design's
+claims, each recorded in the datasheet: the whole macro at ss_cold at the
+nominal code and both neighbours, three chip samples each, and the yield model
+against 50 samples of the capture bench:
+
+    make chip-samples
+    make model-check
 
 `bash .ci/run` builds everything from source, runs the tests and then
 `signoff run` on each configuration in `signoff/`.
@@ -111,7 +124,7 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | ngspice 45 | every circuit bench |
 | Icarus Verilog | the self-test's testbench, the test that the trim bench runs its sequence, and the Verilog view's testbench |
 | OpenROAD flow scripts with OpenROAD, Yosys and KLayout | the self-test from RTL to a routed layout on sky130hd (`make bist-flow`) |
-| Magic | the column layout, built from its Tcl script |
+| Magic | the column and sense delay layouts, built from their Tcl scripts |
 | Python 3 with numpy and pytest | measurements, trim procedure, generators, tests |
 
 ## Layout of the repository
@@ -119,8 +132,8 @@ needs before `signoff run` (`signoff/column.toml` signs off the column alone):
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out column, column_slice and var_bank |
-| benches/ | ngspice decks, their Python post-processing and the trim command bench; `generate.py` types out macro_rw, macro_words, addr_steps, column_rw and sense_margin |
-| layout/ | the column's Magic Tcl script |
+| benches/ | ngspice decks, their Python post-processing and the command benches; `generate.py` types out the whole-macro decks, addr_steps, column_rw and capture |
+| layout/ | the Magic Tcl scripts of the column and the sense delay, and the drawing procedures that they share |
 | python/varbank/ | measurements, access sequences, the trim procedure and the yield model |
 | rtl/ | the March C- self-test |
 | verilog/ | the macro's behavioural Verilog view for system simulation |
