@@ -224,7 +224,16 @@ def capture():
               "let sweep_low = 0.25*@vva[dc]",
               "let sweep_high = 0.85*@vva[dc]",
               "save v(xcol.xsense.s)",
-              "dc vforce $&sweep_low $&sweep_high 5m",
+              # Every point of this sweep costs about 220 Newton iterations, as much as the deck's
+              # operating point, so a 30 mV sweep places the trip and a 4 mV one around it resolves
+              # it: about 40 points where one 5 mV sweep took 157 and 21 of a sample's 35 CPU
+              # seconds (tt, -40 C, sample 1: the same trip to 10 uV, the same margins).
+              "let half = 0.5*@vva[dc]",
+              "dc vforce $&sweep_low $&sweep_high 30m",
+              "meas dc coarse_trip when v(xcol.xsense.s)=$&half fall=1",
+              "let fine_low = coarse_trip - 0.03",
+              "let fine_high = coarse_trip + 0.03",
+              "dc vforce $&fine_low $&fine_high 4m",
               "wrdata capture_trip.txt v(xcol.xsense.s)",
               "alter rforce = 1e15", "",
               f"save {saved}",
