@@ -95,7 +95,8 @@ xd13_g dm13 va vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.0672 as=0.1824
 
 * precharge as in the write driver, off during the read phase as pre_b turns the column's off;
 * the second one restores the code metal, up to seven times the rbl's charge, within the
-* 12 ns precharge phase at ss_cold, where the first alone left it 35 mV low
+* 12 ns precharge phase: with the first alone the rbl began a read after code 7 at 0.96 of Va
+* (51 mV low, capture bench, ss_cold, -40 C, no mismatch)
 xpre rbl start va va sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
 xpre2 rbl start va va sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 

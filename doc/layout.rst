@@ -249,10 +249,14 @@ Below the array sit the code switches, one row of transmission gates under the
 first column of their segments, the replica row gate, level shifter and
 wordline driver beside them, and two rows of code inverters, shifters and
 switch-gate drivers at the bottom, on Va and on Vmax. The precharge and the
-sense inverter sit under the base RBL exactly as in the column.
+sense inverter sit under the base RBL exactly as in the column. A second
+precharge device, 3 um wide, sits beside them: with the first alone the replica
+RBL began the read after code 7 at 0.96 of Va (51 mV low) at ss, -40 C
+(design note "Sense delay failures while it was drawn").
 
-``signoff run signoff/sense_delay.toml`` on the working tree of 2026-12-25:
-0 errors in the kit's KLayout deck and in Magic's rules, 117 devices and 8
-ports matched by LVS, and the delay at every code from a real read-phase edge,
-monotonic, with steps of 0.044 to 0.146 ns over the corners at -40 C and
+``signoff run signoff/sense_delay.toml`` on commit cf9c61b (2026-12-25):
+0 errors in the kit's KLayout deck and in Magic's rules, 118 devices and 8
+ports matched by LVS, 481 fF of extracted wiring, and the delay at every code
+from a real read-phase edge, monotonic, with steps of 0.044 to 0.145 ns over the
+corners at -40 C and
 125 C. The steps below 0.1 ns are pending (signoff/pending).

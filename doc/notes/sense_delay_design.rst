@@ -44,7 +44,8 @@ These were met while the starved sense delay was designed and drawn, each in
      - The fixed metal has a ninth column of its own, and the Makefile checks
        that the GDS was written.
    * - In the capture bench at ss_cold, -40 C the replica RBL started reads
-       after code 7 at 0.965 of Va.
+       after code 7 at 0.96 of Va (1.249 V, no mismatch, rerun with the second
+       device taken out of the extraction on commit cf9c61b).
      - The one 1 um precharge, drawn as the column's, restores the code
        metal, up to seven times the RBL's charge, through the switches within
        the 12 ns precharge phase at 50 MHz.
