@@ -30,8 +30,13 @@ WORKERS = 2
 DRAWS = 64
 WRITE_DRAWS = DRAWS // 2
 # With mismatch on, every transistor carries its own model cards of about 1 MB. 64 sense delays
-# with their sae gates held 2.8 GB, so the replica array draws the 50 that a sigma needs.
+# with their sae gates held 2.8 GB, so the replica array draws the 50 that a sigma needs. Drawn and
+# extracted, 50 of them held 5.7 GB beside the 1.5 GB latch deck, twice the 3 GB of a whole-macro
+# run that CI's six jobs are sized for, so they run as two decks one after the other, the second
+# with its own seed so that no draw repeats.
 DELAY_DRAWS = 50
+DELAY_DECKS = 2
+DELAY_SEED_OFFSET = 1000
 # the rbl grid of the read-port sweeps
 RBL_START, RBL_STOP, RBL_STEP = 0.2, 1.8, 0.04
 # sense trips are looked for between these shares of va
@@ -362,36 +367,60 @@ def latch_deck(env, name, temp, levels, falls, pulses):
     run_deck(env, name, lines, control)
 
 
+def reseeded(env, offset, tag):
+    """env with a copy of its header whose fixed seed is offset further."""
+    text = env["header"].read_text()
+    found = re.findall(r"^(\.option.*\bseed\s*=\s*)(\d+)", text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{env['header']}: {len(found)} fixed seeds, expected one")
+    text = re.sub(r"^(\.option.*\bseed\s*=\s*)(\d+)", lambda match: f"{match[1]}{int(match[2]) + offset}", text,
+                  flags=re.IGNORECASE | re.MULTILINE)
+    path = env["folder"] / f"header_{tag}.spice"
+    path.write_text(text)
+    return {**env, "header": path}
+
+
+def delay_copies(deck):
+    """The sense-delay copies of deck number deck: DELAY_DRAWS split into DELAY_DECKS runs."""
+    size = -(-DELAY_DRAWS // DELAY_DECKS)
+    return range(deck * size, min(DELAY_DRAWS, (deck + 1) * size))
+
+
 def delay_deck(env, name, temp, levels, codes, edges, stops):
     """rd to sae of DELAY_DRAWS sense delays, each with its own copy of the sae gate and the macro's sae load.
 
     rd follows edges[level], the periphery deck's own rd edge at EDGE_POINTS points; stops[(level,
-    code)] ends each transient. Levels without an edge are left out.
+    code)] ends each transient. Levels without an edge are left out. The copies run in DELAY_DECKS
+    decks one after the other, each deck past the first with its seed DELAY_SEED_OFFSET further.
     """
     columns = LOADS.COLUMNS
     sae_load = LOADS.ACROSS_COLUMN_FF * columns + LOADS.missing_columns_ff("sae", columns)
     first = next(edges[level] for level in levels if edges.get(level))
-    lines = [preamble(f"rd to sae of {DELAY_DRAWS} sense delays", env, temp, ["sense_delay", "control"], FOLDERS),
-             f"vva va 0 {levels[0]:g}", f"vvmax vmax 0 {env['vmax']:g}", "vvss vss 0 0",
-             f"vrd rd 0 pwl({pwl_text(first)})"]
-    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(3)]
-    for copy in range(DELAY_DRAWS):
-        lines.append(f"xd{copy} rd code0 code1 code2 sae_raw{copy} va vmax vss sense_delay")
-        lines += sae_gate(f"sae_raw{copy}", f"sae{copy}", str(copy), rd="rd", ground="vss")
-        lines.append(f"csae{copy} sae{copy} vss {sae_load:.2f}f")
-    saved = "v(rd) " + " ".join(f"v(sae{copy})" for copy in range(DELAY_DRAWS))
-    control = []
-    for index, level in enumerate(levels):
-        if not edges.get(level):
-            continue
-        control += [f"alter vva dc = {level:g}", f"alter @vrd[pwl] = {pwl_vector(edges[level])}"]
-        for code in codes_at(codes, level):
-            if stops.get((level, code)) is None:
+    for deck in range(DELAY_DECKS):
+        copies = delay_copies(deck)
+        deck_env = env if deck == 0 else reseeded(env, deck * DELAY_SEED_OFFSET, f"{name}{deck}")
+        lines = [preamble(f"rd to sae of sense delays {copies[0]} to {copies[-1]}", deck_env, temp,
+                          ["sense_delay", "control"], FOLDERS),
+                 f"vva va 0 {levels[0]:g}", f"vvmax vmax 0 {env['vmax']:g}", "vvss vss 0 0",
+                 f"vrd rd 0 pwl({pwl_text(first)})"]
+        lines += [f"vcode{bit} code{bit} 0 0" for bit in range(3)]
+        for copy in copies:
+            lines.append(f"xd{copy} rd code0 code1 code2 sae_raw{copy} va vmax vss sense_delay")
+            lines += sae_gate(f"sae_raw{copy}", f"sae{copy}", str(copy), rd="rd", ground="vss")
+            lines.append(f"csae{copy} sae{copy} vss {sae_load:.2f}f")
+        saved = "v(rd) " + " ".join(f"v(sae{copy})" for copy in copies)
+        control = []
+        for index, level in enumerate(levels):
+            if not edges.get(level):
                 continue
-            control += [f"alter vcode{bit} dc = {level * (code >> bit & 1):g}" for bit in range(3)]
-            control += [f"tran {ARRAY_STEP_NS:g}n {stops[(level, code)]:.6g} 0 {ARRAY_STEP_NS:g}n",
-                        f"wrdata {name}{index}_{code}.txt {saved}"]
-    run_deck(env, name, lines, control)
+            control += [f"alter vva dc = {level:g}", f"alter @vrd[pwl] = {pwl_vector(edges[level])}"]
+            for code in codes_at(codes, level):
+                if stops.get((level, code)) is None:
+                    continue
+                control += [f"alter vcode{bit} dc = {level * (code >> bit & 1):g}" for bit in range(3)]
+                control += [f"tran {ARRAY_STEP_NS:g}n {stops[(level, code)]:.6g} 0 {ARRAY_STEP_NS:g}n",
+                            f"wrdata {name}{deck}_{index}_{code}.txt {saved}"]
+        run_deck(deck_env, f"{name}{deck}", lines, control)
 
 
 def periphery_deck(env, name, temp, levels, codes):
@@ -577,19 +606,22 @@ def read_delays(env, name, levels, codes):
     result = {}
     for index, level in enumerate(levels):
         for code in codes_at(codes, level):
-            path = folder_file(env, f"{name}{index}_{code}.txt")
-            if not path.exists():
+            paths = [folder_file(env, f"{name}{deck}_{index}_{code}.txt") for deck in range(DELAY_DECKS)]
+            if not all(path.exists() for path in paths):
                 result[(level, code)] = None
                 continue
-            time, (rd, *saes) = sweeps.read_table(path, DELAY_DRAWS + 1)
-            start = first_after(waveform.crossings(time, rd, level / 2, +1), 0.0)
-            ends = [None if start is None else first_after(waveform.crossings(time, sae, level / 2, +1), start)
-                    for sae in saes]
-            if start is None or None in ends:
-                print(f"{name}: {ends.count(None)} sense delays give no sae at va {level:g}, code {code}")
+            delays = []
+            for deck, path in enumerate(paths):
+                time, (rd, *saes) = sweeps.read_table(path, len(delay_copies(deck)) + 1)
+                start = first_after(waveform.crossings(time, rd, level / 2, +1), 0.0)
+                for sae in saes:
+                    end = None if start is None else first_after(waveform.crossings(time, sae, level / 2, +1), start)
+                    delays.append(None if end is None else end - start)
+            if None in delays:
+                print(f"{name}: {delays.count(None)} sense delays give no sae at va {level:g}, code {code}")
                 result[(level, code)] = None
                 continue
-            result[(level, code)] = [end - start for end in ends]
+            result[(level, code)] = delays
     return result
 
 

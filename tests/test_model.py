@@ -461,3 +461,24 @@ def test_sae_pulse_follows_the_edge_then_falls_before_the_read():
 
 def test_compared_codes_are_the_nominal_code_and_its_neighbours():
     assert YIELD.COMPARE_CODES == [2, 3, 4]
+
+
+def test_delay_decks_split_the_draws_without_a_gap_or_repeat():
+    copies = [copy for deck in range(YIELD.DELAY_DECKS) for copy in YIELD.delay_copies(deck)]
+    assert copies == list(range(YIELD.DELAY_DRAWS))
+
+
+def test_a_later_delay_deck_draws_from_its_own_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n.option seed=7 klu\n.temp 27\n")
+    env = {"header": header, "folder": tmp_path}
+    text = YIELD.reseeded(env, YIELD.DELAY_SEED_OFFSET, "delays1")["header"].read_text()
+    assert f".option seed={7 + YIELD.DELAY_SEED_OFFSET} klu" in text
+    assert ".param MC_MM_SWITCH=1" in text and header.read_text().count("seed=7 ") == 1
+
+
+def test_a_header_without_one_seed_is_refused(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option klu\n")
+    with pytest.raises(YIELD.BenchError, match="0 fixed seeds"):
+        YIELD.reseeded({"header": header, "folder": tmp_path}, 1000, "delays1")

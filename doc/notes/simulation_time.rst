@@ -247,7 +247,16 @@ run holds about 0.3 GB.
      - 60
 
 These were timed with `/usr/bin/time` on 2026-12-25 while about 15 other
-simulations shared the 8 cores, so a quiet CI takes less. At 24 s the capture
-adds about 200 CPU-minutes, 33 minutes of six jobs. signoff/sense_delay.toml
+simulations shared the 8 cores, so a quiet CI takes less.
+
+A later look at one sample (tt, -40 C, sample 1, with about eight other
+simulations on the 8 cores) found 35 CPU seconds, 21 of them in the DC sweep
+of the sense trip before the transient: each of its 157 points (5 mV steps from
+0.25 to 0.85 of Va) took about 220 Newton iterations, as many as the deck's
+operating point, whether or not ngspice's own iteration limit for a sweep
+point was raised. The sweep now places the trip with 30 mV steps and resolves
+it with 4 mV steps within 30 mV of that, about 40 points: the same sample took
+22.5 CPU seconds with the same trip (0.61142 V) and the same margins at every
+code. At 22 s the capture adds about 180 CPU-minutes, 31 minutes of six jobs. signoff/sense_delay.toml
 runs ten short decks of the block alone and took 14 s of simulation in its
 run.
