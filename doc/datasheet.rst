@@ -377,6 +377,35 @@ benches have not changed since.
 
 .. image:: bit_failure.png
 
+Chip samples
+------------
+
+`make chip-samples` runs the whole macro with mismatch on every device (each
+transistor its own draw) at ss_cold, Va 1.3 V and -40 C, at the nominal code 3
+and both neighbours, three fixed-seed samples each, with the extracted column
+and sense delay. Each sample writes the checkerboard and its inverse and reads
+every word back, so every bit is read after its opposite value, 512 bits
+compared a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Bits not read back, samples 1, 2 and 3
+     - dout changes during writes
+   * - 2
+     - 0, 0, 0
+     - 0, 0, 0
+   * - 3
+     - 0, 0, 0
+     - 0, 0, 0
+   * - 4
+     - 0, 0, 0
+     - 0, 0, 0
+
+Run on commit aff9827 on 2026-12-25 (`signoff sim signoff/var_bank.toml chip_rw
+--corner ss_cold --samples 3 --at code=2,3,4 -j 3`); no sample failed.
+
 Area
 ----
 

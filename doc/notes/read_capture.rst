@@ -48,6 +48,20 @@ pulls m1 to either rail at slow and cold, and its slave is written by two nmos
 stacks that share one device on sae and are gated by m1 and m2 in Schmitt form,
 so a master that sits near its trip can't tip the slave (circuits/sense_latch.spice).
 
+Code 0 in this design
+---------------------
+
+The issue that asked for the bench expected code 0 to read too early, so that
+its negative margins would come with wrong reads and check the margins near
+their boundary. With the clocked-inverter master and the drawn sense delay,
+code 0 reads right in every sample run so far at every corner and both
+temperature ends (the capture runs of this issue, 8 to 26 samples a condition,
+and the trim search, whose window is [0, 7]), so at the corners' own Va no
+sample has a negative margin. The margins are checked near their boundary
+where the model check lowers Va until the model gives 0.1 to 0.5 wrong reads a
+read: every capture sample counts its disagreements there too (section "Model
+check" of the design note "Yield model").
+
 The landed latch in the bench
 -----------------------------
 

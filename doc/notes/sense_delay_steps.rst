@@ -48,9 +48,9 @@ Attempts
      - linear and monotonic, spread 3.5 times over the conditions
    * - The same with unit length 73 um, the longest that the eight replica
        columns hold, and 70 um of fixed metal in a ninth column
-     - 0.044 to 0.146
-     - the design; figures from `signoff run signoff/sense_delay.toml`,
-       2026-12-25
+     - 0.044 to 0.145
+     - the design; figures from `signoff run signoff/sense_delay.toml` on
+       commit cf9c61b, 2026-12-25, with the second precharge device
 
 A storage gate of the port copies on Vmax instead of Va, and a buffer after the
 replica inverter, were also simulated. The first compressed the margins at
