@@ -29,6 +29,8 @@ Z_975 = 1.959964
 SENSE_LINE = re.compile(r"^sense at va (?P<va>[0-9.]+), code (?P<code>\d+): 0-read margin (?P<mean>\S+) ns, "
                         r"sigma (?P<sigma>\S+) ns, failure (?P<p0>\S+); 1-read failure (?P<p1>\S+)$")
 FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
+# a level at which a block of the read path stops working, at the model's code
+FAILED_LINE = re.compile(r"^va (?P<va>[0-9.]+): (?P<reason>.+), so the level fails$")
 
 
 class CheckError(Exception):
@@ -77,8 +79,26 @@ def sense_lines(text, source):
     return found
 
 
+def failed_levels(text, source):
+    """The Va levels at which the yield bench found the read path broken; a garbled Va fails."""
+    levels = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FAILED_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            levels.append(float(match["va"]))
+        except ValueError:
+            raise CheckError(f"{source}:{number}: unreadable Va in {line.strip()!r}") from None
+    return levels
+
+
 def model_run(folder):
-    """Sample 1 of a yield-bench run: its figures and its sense lines."""
+    """Sample 1 of a yield-bench run: its figures and its sense lines.
+
+    A level whose read path is broken has no sense line; it stands at the model's code as a
+    failure of 1 a read, with no margin, so that the search for the band can bracket it.
+    """
     log = Path(folder) / "spec" / "yield_model" / f"{CORNER}_sample_1" / "command.log"
     if not log.is_file():
         matches = sorted((Path(folder) / "spec" / "yield_model").glob(f"{CORNER}_vdd_*_sample_1/command.log"))
@@ -86,7 +106,16 @@ def model_run(folder):
             raise CheckError(f"{folder}: no log of the yield bench's first sample")
         log = matches[0]
     text = log.read_text()
-    return figures(text, log), sense_lines(text, log)
+    found, lines = figures(text, log), sense_lines(text, log)
+    broken = failed_levels(text, log)
+    if broken and "model_code" not in found:
+        raise CheckError(f"{log}: levels fail but the run gives no model code")
+    for va in broken:
+        key = va, int(found["model_code"])
+        if key in lines:
+            raise CheckError(f"{log}: Va {va:g} both fails and has a sense line")
+        lines[key] = {"mean": math.nan, "sigma": math.nan, "p0": 1.0, "p1": 1.0}
+    return found, lines
 
 
 def capture_samples(folder, names, count=CAPTURE_SAMPLES):
@@ -267,7 +296,7 @@ def find_band(config, out, code, grid):
         figures_found, run_lines = model_run(out / f"model_va{step}")
         if figures_found.get("model_code") != code or (va, code) not in run_lines:
             raise CheckError(f"the model run at Va {va:g} gives code {figures_found.get('model_code')} "
-                             "or no sense line at it")
+                             "or neither a sense line nor a failed level at it")
         print(f"model 0-read failure at Va {va:g}, code {code}: {run_lines[(va, code)]['p0']:.3g}")
         lines.update(run_lines)
     raise CheckError(f"no Va or code with a model 0-read failure in {FAILURE_BAND} after {SEARCH_STEPS} model runs")

@@ -222,3 +222,34 @@ def test_find_band_reads_the_grid_before_running_anything(monkeypatch):
     monkeypatch.setattr(check, "signoff_sim", lambda *arguments, **keywords: pytest.fail("no model run expected"))
     grid = {(1.3, 3): sense(1e-30), (1.4, 3): sense(1e-40), (1.3, 0): sense(0.15)}
     assert check.find_band("config", Path("out"), 3, grid) == ((1.3, 0), grid[(1.3, 0)])
+
+
+def test_a_broken_level_stands_as_a_failure_at_the_model_code(tmp_path):
+    folder = tmp_path / "grid" / "spec" / "yield_model" / "ss_cold_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        LINE + "\nva 1.1: the read path gives no sae inside the read phase, so the level fails\n"
+        "model_code = 4\nvmin_v = 1.2\n")
+    found, lines = check.model_run(tmp_path / "grid")
+    assert sorted(lines) == [(1.1, 4), (1.2, 4)]
+    assert lines[(1.1, 4)]["p0"] == 1.0 and math.isnan(lines[(1.1, 4)]["mean"])
+    (folder / "command.log").write_text(LINE + "\nva 1.2: no sae, so the level fails\nmodel_code = 4\n")
+    with pytest.raises(check.CheckError, match="both fails and has a sense line"):
+        check.model_run(tmp_path / "grid")
+    (folder / "command.log").write_text("va 1.1: no sae, so the level fails\n")
+    with pytest.raises(check.CheckError, match="no model code"):
+        check.model_run(tmp_path / "grid")
+
+
+def test_find_band_brackets_a_broken_level(monkeypatch):
+    # 1.1 V fails outright and 1.2 V gives 4e-9: the search runs between them, and a second
+    # broken level narrows the bracket again before the band is found
+    runs = []
+    answers = {1.16: {(1.16, 4): {"mean": math.nan, "sigma": math.nan, "p0": 1.0, "p1": 1.0}},
+               1.19: {(1.19, 4): sense(0.2)}}
+    monkeypatch.setattr(check, "signoff_sim", lambda config, bench, out, samples, va: runs.append(va))
+    monkeypatch.setattr(check, "model_run", lambda folder: ({"model_code": 4}, answers[runs[-1]]))
+    grid = {(1.1, 4): {"mean": math.nan, "sigma": math.nan, "p0": 1.0, "p1": 1.0}, (1.2, 4): sense(4e-9),
+            (1.3, 4): sense(1e-26)}
+    assert check.find_band("config", Path("out"), 4, grid) == ((1.19, 4), answers[1.19][(1.19, 4)])
+    assert runs == [1.16, 1.19]

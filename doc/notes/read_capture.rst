@@ -48,6 +48,28 @@ pulls m1 to either rail at slow and cold, and its slave is written by two nmos
 stacks that share one device on sae and are gated by m1 and m2 in Schmitt form,
 so a master that sits near its trip can't tip the slave (circuits/sense_latch.spice).
 
+The sense delay's fixed metal
+-----------------------------
+
+The 0-read margin at code 2 is smallest at fs_cold, where the replica's
+steps are near their smallest (design note "Sense delay steps outside 0.1 to
+0.2 ns"). The fixed metal, which every code carries, was chosen from it, each
+figure the mean less 5 sigma of margin0 at code 2 at fs_cold, -40 C, in capture
+runs of fewer than 50 samples made while choosing it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed metal
+     - mean less 5 sigma (ns)
+   * - none
+     - -0.014
+   * - 40 um
+     - 0.022
+   * - 70 um (the design)
+     - 0.039 with 26 samples before the second precharge device, 0.040 with
+       8 samples after it (0.071 at 125 C)
+
 Code 0 in this design
 ---------------------
 

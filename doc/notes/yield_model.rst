@@ -322,6 +322,13 @@ Failures on the way
   the macro at tt. The loads now take the extracted wire (circuits/generate.py,
   held to the extraction by tests/test_slice_loads.py), and the macro is in
   the comparison.
+- With the drawn sense delay extracted, the replica array's 50 copies held
+  5.7 GB beside the 1.5 GB latch deck. Three sample runs of the bench (one
+  at ss_cold, two at tt) beside three whole-macro runs ran this machine out of
+  memory, and the kernel stopped two replica decks (2026-12-25). CI's six jobs
+  are sized for the 3 GB of a whole-macro run. The 50 copies now run as two decks of 25
+  one after the other, the second with its seed 1000 further so that no draw
+  repeats; each holds about 2.5 GB.
 - The replica array's mean sae at ss_cold, 1.3 V was 65 ps earlier than the
   periphery deck's. The periphery deck's 0.1 ns step ceiling makes its rd to
   sae_raw 90 ps long; the array without mismatch at 0.02 ns gave 2.177 ns, the
