@@ -266,7 +266,9 @@ Trim
 The March C- self-test runs all 16 words at each of the eight codes at Va
 1.3 V and 125 C, stops a code at its first failing read, and reports an 8-bit
 pass map. The chosen code is the middle of the longest run of passing codes,
-(low + high) // 2. The nominal code is the one chosen at tt.
+(low + high) // 2. The nominal code, 3, is the one that the whole-macro
+benches use, and the project's row trim_chosen_nominal holds the code chosen
+at every corner to it.
 
 In the CI run of commit 47bf026 (2026-12-24, extracted column) the search
 passed codes 1 to 7 at every corner, so code 4 was chosen everywhere, and codes
