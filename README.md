@@ -25,10 +25,11 @@ self-test and a short Python procedure choose.
 
 ## Results
 
-The column is drawn (layout/column.tcl) and every bench that holds it simulates
-its extraction, capacitance only; the periphery (control, row decoder, wordline
-drivers, sense delay, flip-flops) and the bitcell benches are schematic, which is
-why signoff's table says "on the schematic" for every row. All figures below come
+The column (layout/column.tcl) and the sense delay (layout/sense_delay.tcl) are
+drawn, and every bench that holds them simulates their extraction, capacitance
+only; the rest of the periphery (control, row decoder, wordline drivers,
+flip-flops) and the bitcell benches are schematic, which is why signoff's table
+says "on the schematic" for every row. All figures below come
 from one run of `.ci/run` on a clean clone of commit 6eadb25 on 2026-12-25:
 green (exit 0) in 85 minutes on 8 cores, `SIGNOFF PASS column` and `SIGNOFF
 PASS var_bank`, with nothing on the pending list. CI is over the 60-minute
