@@ -56,9 +56,10 @@ Attempts
        5.54 ns (`signoff sim signoff/var_bank.toml trim --corner ss_cold`,
        commit 75258cf, 2026-12-24)
    * - 3
-     - Issue 11's read path. The latch's master is a clocked inverter and its
-       slave is written through nmos stacks gated by m1 and m2 (design note
-       "Read capture lost under mismatch"), which captures a 0 after a 1 at
+     - The read path rebuilt for capture under mismatch. The latch's master
+       is a clocked inverter and its slave is written through nmos stacks
+       gated by m1 and m2 (design note "Read capture lost under mismatch"),
+       which captures a 0 after a 1 at
        ss_cold at the lower neighbour of the nominal code, so the nominal code
        no longer needs the margin of code 4. The clock buffer is an inv_x2
        into an inv_x8 (0.43 ns toward 0.35 in the design review), the sae gate

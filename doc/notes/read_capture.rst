@@ -73,7 +73,7 @@ runs of fewer than 50 samples made while choosing it:
 Code 0 in this design
 ---------------------
 
-The issue that asked for the bench expected code 0 to read too early, so that
+The bench was specified with code 0 reading too early, so that
 its negative margins would come with wrong reads and check the margins near
 their boundary. With the clocked-inverter master and the drawn sense delay,
 code 0 reads right in every sample run so far at every corner and both

@@ -121,11 +121,12 @@ Access against the transistors
 ------------------------------
 
 At each corner's own conditions the bench runs column_slice, with the extracted
-column, at codes 3, 4 and 5, in reads after writes with dout turning both ways,
-and the whole macro at the model's own code in the trim bench's write-then-read
-sequence (python/varbank/macro.py). access_error_pct is the largest difference
-from the model over those four runs. A wrong read prints nothing. The macro
-runs last and alone, because it holds about 3 GB.
+column and sense delay, at the nominal code and both neighbours (codes 2, 3 and
+4), in reads after writes with dout turning both ways, and the whole macro at
+the model's own code in the trim bench's write-then-read sequence
+(python/varbank/macro.py). access_error_pct is the largest difference from the
+model over those four runs. A wrong read prints nothing. The macro runs last
+and alone, because it holds about 3 GB.
 
 .. list-table::
    :header-rows: 1
@@ -134,47 +135,55 @@ runs last and alone, because it holds about 3 GB.
      - Model code
      - Model at that code (ns)
      - var_bank (ns)
-     - column_slice, codes 3, 4, 5 (ns)
+     - column_slice, codes 2, 3, 4 (ns)
      - access_error_pct
    * - tt
      - 4
-     - 3.786
-     - 3.984
-     - 3.596, 3.771, 3.923
-     - 4.97
+     - 3.235
+     - 3.312
+     - 3.008, 3.118, 3.219
+     - 2.33
    * - ss_cold
      - 4
-     - 5.348
-     - 5.540
-     - 5.215, 5.357, 5.480
-     - 3.47
+     - 4.774
+     - 4.850
+     - 4.455, 4.636, 4.756
+     - 1.56
    * - ff_hot
-     - 4
-     - 3.041
-     - 3.092
-     - 2.845, 3.021, 3.201
-     - 1.65
+     - 3
+     - 2.388
+     - 2.474
+     - 2.294, 2.375, 2.438
+     - 3.49
    * - fs_cold
      - 4
-     - 2.388
-     - 2.364
-     - 2.190, 2.390, 2.589
-     - 1.03
+     - 1.696
+     - 1.660
+     - 1.596, 1.612, 1.709
+     - 2.14
    * - sf_hot
      - 4
-     - 2.299
-     - 2.246
-     - 2.121, 2.312, 2.484
-     - 2.35
+     - 1.708
+     - 1.671
+     - 1.550, 1.638, 1.665
+     - 3.74
 
-At Va 1.3 V the whole macro reads 0.07 to 0.21 ns slower than column_slice at
-code 4, and there it decides the figure. At Va 1.8 V it reads 0.02 to 0.07 ns
-faster. The sequences differ: the macro times the slowest of 16 bits, with din
-0 in every read.
+These come from `signoff sim signoff/var_bank.toml yield_model --corner C` on
+2026-12-25, in the runs without mismatch: tt on commit 2adf2a4, ss_cold on
+commit b40964a, the other corners on commit f3cd521 (the same design and
+bench). The model chooses code 4 at four corners, where the trim bench on the
+transistors chooses 3: the model's code 0 fails its 1e-6 (8e-5 at ss_cold in
+sample 1), while March C- without mismatch passes it.
+
+At Va 1.3 V the whole macro reads 0.09 to 0.10 ns slower than column_slice at
+the model's code, and there it decides the figure. At Va 1.8 V it reads
+0.05 ns faster at fs_cold and 6 ps slower at sf_hot. The sequences differ: the
+macro times the slowest of 16 bits, with din 0 in every read.
 
 The comparison and the periphery deck keep the step ceilings of the other
 access benches, 0.1 ns, and 0.25 ns for the macro as in the trim bench. The
-figures move with the ceiling. At ss_cold, Va 1.3 V, code 4:
+figures move with the ceiling. At ss_cold, Va 1.3 V, code 4, on the design
+before the clocked-inverter latch and the drawn sense delay:
 
 .. list-table::
    :header-rows: 1
@@ -207,27 +216,31 @@ Vmin at ss_cold
    :header-rows: 1
 
    * - Va (V)
-     - 0-read margin, mean and sigma (ns), sample 1
+     - 0-read margin at code 4, mean and sigma (ns), samples 1 and 2
      - 0-read failure, samples 1 and 2
-   * - 1.1
-     - no master resolves, a read-path edge missing
+   * - 1.0 and 1.1
+     - the read path gives no sae inside the read phase
      - 1 (level fails)
    * - 1.2
-     - -0.181, 0.276
-     - 0.74, 0.79
+     - 1.016, 0.178; 1.029, 0.148
+     - 5.9e-9, 2.0e-12
    * - 1.3
-     - 0.471, 0.092
-     - 1.3e-7, 7.1e-9
+     - 0.884, 0.083; 0.878, 0.072
+     - 5.9e-27, 1.0e-34
    * - 1.4
-     - 0.553, 0.056
-     - 1.3e-23, 1.0e-25
+     - 0.686, 0.050; 0.681, 0.046
+     - 9.9e-43, 1.4e-49
 
-vmin_v is 1.3 V in both samples, against 1.2 V before the 0-read followed the
-capture bench. At 1.2 V the masters take 1.94 ns (sigma 0.24 ns) from the
-bitline's trip to m2 against 0.80 ns (0.048 ns) at 1.3 V, and at 1.1 V none
-resolves: the master's transmission gate passes the rising level too slowly at
-slow and cold, the failure that the capture bench found on the transistors.
-The 0-read is the only mechanism near 1e-6 at 1.3 V and above.
+From `signoff sim signoff/var_bank.toml yield_model --corner ss_cold --samples
+2` on commit b40964a (2026-12-25). vmin_v is 1.2 V in both samples, the limit,
+with the clocked-inverter master; the transmission-gate master had given 1.3 V
+in both by the same criterion, since at 1.2 V its masters took 1.94 ns (sigma
+0.24 ns) from the bitline's trip to m2 and at 1.1 V none resolved. The 0-read
+is the only mechanism near 1e-6 at 1.2 V and above. Below 1.2 V the sense
+delay's sae no longer comes inside the 10 ns read phase at ss, -40 C, so the
+1.0 V stretch would need a faster read path at low Va rather than a better
+cell. The margin grows as Va falls: sae, from the replica, slows more than
+the column's discharge and the master's resolution together.
 
 Model check
 -----------
