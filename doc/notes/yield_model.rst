@@ -264,8 +264,9 @@ outside an interval, and with 2 when a run or a figure is missing.
 Simulation time and memory
 --------------------------
 
-CPU minutes are ngspice's own, from the bench's cpu_minutes, on a quiet
-machine with two decks at a time.
+CPU minutes are ngspice's own, from the bench's cpu_minutes, with two decks at
+a time, in the runs named in "Access against the transistors" and "Vmin at
+ss_cold", while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -273,27 +274,28 @@ machine with two decks at a time.
    * - Run
      - CPU minutes
      - Largest deck
-   * - without samples, tt (1.22 before the arrays and the macro)
-     - 3.89
+   * - without samples, tt
+     - 9.69
      - var_bank, 3.0 GB
    * - without samples, ss_cold
-     - 3.70 and 4.07 (two runs)
+     - 8.95
      - var_bank, 3.0 GB
    * - without samples, ff_hot
-     - 4.59
+     - 8.24
      - var_bank, 3.0 GB
    * - without samples, fs_cold
-     - 6.34
+     - 10.2
      - var_bank, 3.0 GB
    * - without samples, sf_hot
-     - 6.34
+     - 8.85
      - var_bank, 3.0 GB
    * - sample run at ss_cold (two in CI)
-     - 6.48 and 6.96
-     - replica array, about 2.2 GB
+     - 21.5 and 21.9
+     - replica array, two decks of 2.5 to 2.9 GB one after the other, the
+       first beside the latch array (1.5 to 1.9 GB)
 
-In all about 39 CPU-minutes a CI run. A var_bank run at a 0.05 ns ceiling took
-6.9 CPU-minutes and 3.9 GB, at 0.02 ns 12.5 minutes.
+In all about 89 CPU-minutes a CI run, and 44 more for the fault that reruns
+the two samples.
 
 The arrays cost more in setting up than in simulating: 64 sense delays with
 their sae gates took 78 s of subcircuit expansion against 2 s of transient
@@ -341,7 +343,7 @@ Failures on the way
   memory, and the kernel stopped two replica decks (2026-12-25). CI's six jobs
   are sized for the 3 GB of a whole-macro run. The 50 copies now run as two decks of 25
   one after the other, the second with its seed 1000 further so that no draw
-  repeats; each holds about 2.5 GB.
+  repeats; each holds 2.5 to 2.9 GB.
 - The replica array's mean sae at ss_cold, 1.3 V was 65 ps earlier than the
   periphery deck's. The periphery deck's 0.1 ns step ceiling makes its rd to
   sae_raw 90 ps long; the array without mismatch at 0.02 ns gave 2.177 ns, the
