@@ -71,7 +71,7 @@ Plan review
      - Sense-latch kickback onto a floating RBL.
      - high
      - The RBL drives only a skewed sense inverter, and the clocked latch captures its output.
-     - sense_rbl bench on a floating 16-cell RBL, row floating_rbl_margin at tt.
+     - floating_rbl_margin at tt: the capture bench's 1-read at code 3 on the extracted column with 15 leaking neighbours and the real sae path (sense_rbl, which ran it first, was replaced by the capture bench; S8 below).
    * - 12
      - Access chain under budget once a clock buffer and slow flip-flops are counted.
      - medium
@@ -141,7 +141,7 @@ and the test or run that covers it.
      - Sense tracking over Va: the chain on Va outran the bitline at Va 1.8 V, and no bench put mismatch of the read port and sense inverter on the sense path.
      - high
      - The sense delay is a replica bitline, so code steps scale with the bitline's own delay (design note "Sense delay did not follow Va"). A sense_margin bench with the real sense_delay at the code below nominal.
-     - sense_margin rows and goals at every corner with 50 samples; trim_window at fs_cold and sf_hot.
+     - The capture rows and 5-sigma goals at every corner at -40 C and 125 C with 50 samples (sense_margin, which ran it first, was replaced by the capture bench; S1 below); trim_window at every corner.
    * - L3
      - The address-step glitch figure left out rows 0111 and 1000 and ran at tt only.
      - high
