@@ -293,6 +293,83 @@ Every step is therefore the read port's own current into the RBL's own metal.
 The sense enable is gated by the read phase and clocks the latches of all 16
 columns at once.
 
+The delay from rd to sae_raw at each code, from a real read-phase edge, with
+the sense delay's extraction and the macro's sae gate and load
+(`signoff run signoff/sense_delay.toml`, CI run of commit 6acb32a). Steps are
+monotonic at every corner and temperature and lie between 0.044 and 0.145 ns;
+the steps below 0.1 ns miss the block's own row and are pending (design note
+"Sense delay steps outside 0.1 to 0.2 ns").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - rd to sae_raw at code 0 (ns)
+     - at code 3
+     - at code 7
+     - Steps (ns)
+   * - tt
+     - -40 C
+     - 0.956
+     - 1.267
+     - 1.661
+     - 0.097 to 0.106
+   * - tt
+     - 125 C
+     - 0.812
+     - 1.048
+     - 1.354
+     - 0.075 to 0.079
+   * - ss_cold
+     - -40 C
+     - 1.268
+     - 1.692
+     - 2.225
+     - 0.131 to 0.145
+   * - ss_cold
+     - 125 C
+     - 1.040
+     - 1.359
+     - 1.780
+     - 0.104 to 0.108
+   * - ff_hot
+     - -40 C
+     - 0.756
+     - 0.991
+     - 1.293
+     - 0.074 to 0.079
+   * - ff_hot
+     - 125 C
+     - 0.669
+     - 0.836
+     - 1.062
+     - 0.054 to 0.058
+   * - fs_cold
+     - -40 C
+     - 0.559
+     - 0.708
+     - 0.922
+     - 0.048 to 0.054
+   * - fs_cold
+     - 125 C
+     - 0.593
+     - 0.771
+     - 1.018
+     - 0.057 to 0.062
+   * - sf_hot
+     - -40 C
+     - 0.485
+     - 0.630
+     - 0.842
+     - 0.044 to 0.055
+   * - sf_hot
+     - 125 C
+     - 0.510
+     - 0.653
+     - 0.858
+     - 0.045 to 0.052
+
 The capture bench reads one extracted column with the macro's read phase,
 sense delay, sae gate and the other 15 columns' loads, at every code in one
 transient a sample. Every read starts with dout holding the opposite value.
