@@ -882,10 +882,13 @@ def block_sweeps(env, tag, temp, levels, codes, writes_and_holds, extra_jobs=())
             pulses[level] = sae_pulse(periphery["sae_edge"])
             rd_to_sae = periphery["rd_to_sae_raw"] + periphery["sae_raw_to_sae"]
             stops[(level, code)] = (RD_START_NS + RD_BEFORE_NS + rd_to_sae + SAE_SLACK_NS) * 1e-9
-    jobs = [(latch_deck, arrays, f"latches_{tag}", temp, levels, falls, pulses)]
+    # The arrays run one at a time: with mismatch every transistor carries its own model cards, and
+    # the latch array (up to 1.9 GB) beside a replica deck (up to 2.9 GB) took a run past the 3 GB
+    # that CI's six jobs are sized for: in the CI run of commit 6acb32a, with runs of this bench
+    # holding their arrays, this machine's free memory fell to 0.3 GB.
+    latch_deck(arrays, f"latches_{tag}", temp, levels, falls, pulses)
     if edges:
-        jobs.append((delay_deck, arrays, f"delays_{tag}", temp, levels, codes, edges, stops))
-    run_parallel(jobs)
+        delay_deck(arrays, f"delays_{tag}", temp, levels, codes, edges, stops)
     blocks["latches"] = read_latches(env, f"latches_{tag}", levels)
     blocks["delays"] = read_delays(env, f"delays_{tag}", levels, codes)
     if writes_and_holds:

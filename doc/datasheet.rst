@@ -98,9 +98,9 @@ Timing
 ------
 
 Access time runs from clk to the last dout bit, both at half Va, in reads
-after writes with din at 0. The table gives the whole macro at code 4, the
+after writes with din at 0. The table gives the whole macro at code 3, the
 code chosen at every corner, from the trim bench in the CI run of commit
-47bf026 (2026-12-24), with the column extracted.
+6acb32a (2026-12-25), with the column and the sense delay extracted.
 
 .. list-table::
    :header-rows: 1
@@ -109,39 +109,42 @@ code chosen at every corner, from the trim bench in the CI run of commit
      - Va
      - Vmax
      - Temperature
-     - Access time at code 4
+     - Access time at code 3
    * - tt
      - 1.3 V
      - 1.8 V
      - 27 C
-     - 3.984 ns
+     - 3.247 ns
    * - ss_cold
      - 1.3 V
      - 1.71 V
      - -40 C
-     - 5.54 ns (limit 6 ns)
+     - 4.716 ns (limit 6 ns)
    * - ff_hot
      - 1.3 V
      - 1.71 V
      - 125 C
-     - 3.092 ns
+     - 2.474 ns
    * - fs_cold
      - 1.8 V
      - 1.71 V
      - -40 C
-     - 2.364 ns
+     - 1.624 ns
    * - sf_hot
      - 1.8 V
      - 1.89 V
      - 125 C
-     - 2.246 ns
+     - 1.640 ns
 
-Each trim step adds 0.12 to 0.19 ns over the corners. The access time at every
-code, from the yield model and from column_slice (one column with all of the
-periphery and the extracted column), is drawn in access_codes.png. column_slice
-carries the other 15 columns' data flip-flops as capacitance on clkb, and reads
-0.3 to 0.55 ns faster at code 4 than the whole macro, whose 16 flip-flops
-switch on clkb.
+The trim bench's 0.25 ns step ceiling lengthens the access time: a probe of
+the same macro at ss_cold with a 0.05 ns ceiling gave 4.522 ns, and its
+stage budget is in the design note "Access time over the limit at ss_cold".
+Each trim step adds 0.044 to 0.145 ns over the corners (section Sense timing).
+The access time at every code, from the yield model and from column_slice (one
+column with all of the periphery and the extracted column and sense delay), is
+drawn in access_codes.png. column_slice carries the other 15 columns' data
+flip-flops as capacitance on clkb, and reads about 0.1 ns faster than the
+whole macro at Va 1.3 V.
 
 .. image:: access_codes.png
 
@@ -149,41 +152,48 @@ switch on clkb.
    :header-rows: 1
 
    * - Corner
-     - Code 3, model / column_slice
+     - Code 2, model / column_slice
+     - Code 3
      - Code 4
-     - Code 5
+     - Whole macro at the model's code, model / var_bank
      - Largest error
    * - tt
-     - 3.420 / 3.400 ns
-     - 3.585 / 3.581 ns
-     - 3.728 / 3.753 ns
-     - 0.678%
+     - 3.034 / 3.008 ns
+     - 3.135 / 3.118 ns
+     - 3.235 / 3.219 ns
+     - code 4: 3.235 / 3.312 ns
+     - 2.33%
    * - ss_cold
-     - 4.864 / 4.867 ns
-     - 4.992 / 4.993 ns
-     - 5.139 / 5.127 ns
-     - 0.224%
+     - 4.482 / 4.455 ns
+     - 4.643 / 4.636 ns
+     - 4.774 / 4.756 ns
+     - code 4: 4.774 / 4.850 ns
+     - 1.56%
    * - ff_hot
-     - 2.737 / 2.718 ns
-     - 2.923 / 2.899 ns
-     - 3.100 / 3.085 ns
-     - 0.811%
+     - 2.328 / 2.294 ns
+     - 2.388 / 2.375 ns
+     - 2.445 / 2.438 ns
+     - code 3: 2.388 / 2.474 ns
+     - 3.49%
    * - fs_cold
-     - 2.109 / 2.105 ns
-     - 2.310 / 2.306 ns
-     - 2.509 / 2.505 ns
-     - 0.183%
+     - 1.593 / 1.596 ns
+     - 1.636 / 1.612 ns
+     - 1.696 / 1.709 ns
+     - code 4: 1.696 / 1.660 ns
+     - 2.14%
    * - sf_hot
-     - 2.054 / 2.048 ns
-     - 2.224 / 2.238 ns
-     - 2.400 / 2.414 ns
-     - 0.596%
+     - 1.609 / 1.550 ns
+     - 1.643 / 1.638 ns
+     - 1.708 / 1.665 ns
+     - code 4: 1.708 / 1.671 ns
+     - 3.74%
 
-These come from `signoff sim signoff/var_bank.toml yield_model --corner C
---samples 2` on 2026-12-25, in the runs without mismatch: ss_cold on commit
-ff2810a, the other corners on commit 94cd2ee (the same bench). The CI run of
-commit 6eadb25 (2026-12-25) gave the same errors. The model is within 10% of
-the transistors at every corner, as the specification requires.
+These come from the runs without mismatch of the yield_model bench in the CI
+run of commit 6acb32a (2026-12-25). model_access_error is the largest error of
+each row, within the specification's 10% at every corner. The model chooses
+code 4 where the trim bench chooses 3, except at ff_hot: its code 0 fails the
+model's 1e-6 at 1.3 V and 125 C, while March C- without mismatch passes it
+(design note "Yield model", section "Access against the transistors").
 
 Power and leakage
 -----------------
@@ -270,9 +280,11 @@ pass map. The chosen code is the middle of the longest run of passing codes,
 benches use, and the project's row trim_chosen_nominal holds the code chosen
 at every corner to it.
 
-In the CI run of commit 47bf026 (2026-12-24, extracted column) the search
-passed codes 1 to 7 at every corner, so code 4 was chosen everywhere, and codes
-3, 4 and 5 passed March C- at each corner's own conditions.
+In the CI run of commit 6acb32a (2026-12-25, extracted column and sense
+delay) the search passed every code at every corner (pass map 11111111), so
+the window is [0, 7] and code 3 was chosen everywhere, and codes 2, 3 and 4
+passed March C- at each corner's own conditions (at ff_hot, whose own
+conditions are the search's, the search's run stands for them).
 
 Sense timing
 ------------
@@ -390,7 +402,103 @@ transient a sample. Every read starts with dout holding the opposite value.
    * - proxy_disagreements
      - reads whose margin sign and outcome disagree, codes 0 to 7
 
-@@CAPTURE_TABLE@@
+The capture rows at code 2, the lower neighbour of the nominal code 3, with 50
+fixed-seed mismatch samples at every corner and both temperature ends, from
+the CI run of commit 6acb32a (2026-12-25). Every read at codes 2 to 7 was
+right in every sample, and no read's margin disagreed with its outcome at any
+code. Code 0, three steps below the nominal code, read right in every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Samples
+     - 0-read margin at code 2: mean, sigma, mean less 5 sigma (ns)
+     - 1-read margin at code 2: mean, sigma, mean less 5 sigma (mV)
+     - Wrong reads, codes 2 to 7
+     - Proxy disagreements
+     - Lowest code read right, highest of the samples
+   * - tt
+     - -40 C
+     - 50
+     - 0.409, 0.0538, 0.140
+     - 714, 7.4, 677
+     - 0
+     - 0
+     - 0
+   * - tt
+     - 125 C
+     - 50
+     - 0.286, 0.0382, 0.095
+     - 536, 7.5, 498
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - -40 C
+     - 50
+     - 0.558, 0.0766, 0.175
+     - 723, 7.5, 685
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - 125 C
+     - 50
+     - 0.369, 0.0515, 0.112
+     - 568, 7.5, 531
+     - 0
+     - 0
+     - 0
+   * - ff_hot
+     - -40 C
+     - 50
+     - 0.314, 0.0367, 0.131
+     - 696, 7.4, 659
+     - 0
+     - 0
+     - 0
+   * - ff_hot
+     - 125 C
+     - 50
+     - 0.243, 0.0277, 0.105
+     - 492, 7.5, 455
+     - 0
+     - 0
+     - 0
+   * - fs_cold
+     - -40 C
+     - 50
+     - 0.170, 0.0235, 0.052
+     - 855, 7.9, 816
+     - 0
+     - 0
+     - 0
+   * - fs_cold
+     - 125 C
+     - 50
+     - 0.203, 0.0231, 0.087
+     - 609, 7.8, 570
+     - 0
+     - 0
+     - 0
+   * - sf_hot
+     - -40 C
+     - 50
+     - 0.171, 0.0151, 0.096
+     - 1006, 8.0, 966
+     - 0
+     - 0
+     - 0
+   * - sf_hot
+     - 125 C
+     - 50
+     - 0.169, 0.0152, 0.093
+     - 758, 8.0, 718
+     - 0
+     - 0
+     - 0
 
 Yield model
 -----------

@@ -68,10 +68,9 @@ Attempts
        ss_cold (design note "Sense delay steps outside 0.1 to 0.2 ns").
        The trim search's window is [0, 7] at every corner run, so the
        procedure chooses code 3.
-     - 4.522 ns at code 3 in the budget below. The trim bench at ss_cold on
-       the same design gave 4.68 ns (window [0, 7], code 3, `signoff sim
-       signoff/var_bank.toml trim --corner ss_cold`, 2026-12-25, before the
-       sense delay's second precharge device)
+     - 4.522 ns at code 3 in the budget below, at a 0.05 ns step ceiling.
+       The trim bench, with its 0.25 ns ceiling, in the CI run of commit
+       6acb32a: window [0, 7], code 3, 4.716 ns (limit 6 ns, aim 5.4 ns)
 
 Stage budget at ss_cold
 -----------------------
@@ -122,7 +121,7 @@ steps above the lowest passing code. At ss_cold those three steps are 0.425 ns
 of the sense delay (code 0 to code 3, from its own bench in the sense_delay
 configuration), the time that a smaller step would give back. The step was
 kept: the lower neighbour's 0-read margin, which the 5-sigma rows judge at
--40 C, has a mean less 5 sigma of about 0.04 ns at fs_cold (design note "Read
+-40 C, has a mean less 5 sigma of 0.052 ns at fs_cold (design note "Read
 capture lost under mismatch", Results), which leaves no room to shorten the
 delay below code 3 there. Of the fixed stages, the clock buffer reached its
 aim (0.315 ns against 0.35) and the sae gate did not (0.348 ns against 0.25):

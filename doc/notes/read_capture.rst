@@ -48,6 +48,109 @@ pulls m1 to either rail at slow and cold, and its slave is written by two nmos
 stacks that share one device on sae and are gated by m1 and m2 in Schmitt form,
 so a master that sits near its trip can't tip the slave (circuits/sense_latch.spice).
 
+Results
+-------
+
+The CI run of commit 6acb32a (`.ci/run` on a clean clone, 2026-12-25), 50
+fixed-seed samples at every corner and both temperature ends, each one
+transient reading at every code from the opposite dout. No wrong read at any
+code in any sample, so capture_wrong_reads is 0 everywhere, the lowest code
+read right is 0 in every sample, and capture_proxy_disagreements is 0 in every
+sample. Both margins at code 2 have their mean less 5 sigma above 0 at every
+condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Samples
+     - 0-read margin at code 2: mean, sigma, mean less 5 sigma (ns)
+     - 1-read margin at code 2: mean, sigma, mean less 5 sigma (mV)
+     - Wrong reads, codes 2 to 7
+     - Proxy disagreements
+     - Lowest code read right, highest of the samples
+   * - tt
+     - -40 C
+     - 50
+     - 0.409, 0.0538, 0.140
+     - 714, 7.4, 677
+     - 0
+     - 0
+     - 0
+   * - tt
+     - 125 C
+     - 50
+     - 0.286, 0.0382, 0.095
+     - 536, 7.5, 498
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - -40 C
+     - 50
+     - 0.558, 0.0766, 0.175
+     - 723, 7.5, 685
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - 125 C
+     - 50
+     - 0.369, 0.0515, 0.112
+     - 568, 7.5, 531
+     - 0
+     - 0
+     - 0
+   * - ff_hot
+     - -40 C
+     - 50
+     - 0.314, 0.0367, 0.131
+     - 696, 7.4, 659
+     - 0
+     - 0
+     - 0
+   * - ff_hot
+     - 125 C
+     - 50
+     - 0.243, 0.0277, 0.105
+     - 492, 7.5, 455
+     - 0
+     - 0
+     - 0
+   * - fs_cold
+     - -40 C
+     - 50
+     - 0.170, 0.0235, 0.052
+     - 855, 7.9, 816
+     - 0
+     - 0
+     - 0
+   * - fs_cold
+     - 125 C
+     - 50
+     - 0.203, 0.0231, 0.087
+     - 609, 7.8, 570
+     - 0
+     - 0
+     - 0
+   * - sf_hot
+     - -40 C
+     - 50
+     - 0.171, 0.0151, 0.096
+     - 1006, 8.0, 966
+     - 0
+     - 0
+     - 0
+   * - sf_hot
+     - 125 C
+     - 50
+     - 0.169, 0.0152, 0.093
+     - 758, 8.0, 718
+     - 0
+     - 0
+     - 0
+
 The sense delay's fixed metal
 -----------------------------
 
@@ -68,7 +171,8 @@ runs of fewer than 50 samples made while choosing it:
      - 0.022
    * - 70 um (the design)
      - 0.039 with 26 samples before the second precharge device, 0.040 with
-       8 samples after it (0.071 at 125 C)
+       8 samples after it; 0.052 with the 50 samples of the CI run (0.087 at
+       125 C)
 
 Code 0 in this design
 ---------------------
