@@ -199,10 +199,10 @@ Power and leakage
 -----------------
 
 Power from Va and Vmax, alternating writes and reads of changing data at
-50 MHz, is 165.5 uW at tt (Va 1.3 V, Vmax 1.8 V, 27 C; limit 400 uW). Standby
-current with the clock stopped, from a transient with the words written first,
-is reported at 125 C. Both come from the whole macro with the column extracted
-in the CI run of commit 47bf026.
+50 MHz, is 175 uW at tt (Va 1.3 V, Vmax 1.8 V, 27 C; limit 400 uW), at the
+chosen code 3. Standby current with the clock stopped, from a transient with
+the words written first, is reported at 125 C. Both come from the whole macro
+with the column and sense delay extracted in the CI run of commit 6acb32a.
 
 .. list-table::
    :header-rows: 1
@@ -212,25 +212,27 @@ in the CI run of commit 47bf026.
      - Standby current
    * - tt
      - 1.3 V
-     - 5.61 uA
+     - 5.855 uA
    * - ss_cold
      - 1.3 V
-     - 1.019 uA
+     - 1.075 uA
    * - ff_hot
      - 1.3 V
-     - 29.31 uA
+     - 30.51 uA
    * - fs_cold
      - 1.8 V
-     - 27.51 uA
+     - 28.51 uA
    * - sf_hot
      - 1.8 V
-     - 2.871 uA
+     - 3.063 uA
 
 Cell margins
 ------------
 
 The margins of the bitcell schematic come from 50 fixed-seed mismatch samples
-each, in the CI run of commit 47bf026. The write margin is Vmax less the
+each, in the CI run of commit 6acb32a (the same figures as in the CI run of
+commit 47bf026, since the cell and its benches have not changed). The write
+margin is Vmax less the
 write-wordline level that flips the cell, with the bitlines driven by the write
 driver. The hold margin is the largest square of one butterfly lobe. The read
 current ratio takes one selected conducting port at its mean less 5 sigma over

@@ -16,7 +16,9 @@ PNG = Path(__file__).resolve().parent / "access_codes.png"
 CODES = range(8)
 WRONG = "wrong read"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ACCESS = re.compile(rf"access at code (\d+): model (none|{NUMBER} ns), transistors (not run|{WRONG}|{NUMBER} ns)")
+RUN = rf"(?:column_slice|var_bank) (?:{WRONG}|{NUMBER} ns)"
+ACCESS = re.compile(rf"access at code (\d+): model (none|{NUMBER} ns), transistors (not run|{RUN}(?:, {RUN})*)")
+BLOCK = re.compile(rf"(column_slice|var_bank) ({WRONG}|{NUMBER} ns)")
 ERROR = re.compile(rf"access_error_pct = ({NUMBER})")
 
 
@@ -27,7 +29,7 @@ def nanoseconds(text):
 
 
 def read_access(log):
-    """({code: (model ns, transistor ns)}, access_error_pct) from one command.log.
+    """({code: (model ns, column_slice ns, var_bank ns)}, access_error_pct) from one command.log.
 
     None stands where the bench gives no figure, and WRONG where the transistors read wrong data.
     A log without access_error_pct must carry the bench's reason for giving none.
@@ -45,7 +47,9 @@ def read_access(log):
             code = int(match[1])
             if code in times:
                 raise ValueError(f"{log}:{number}: code {code} is given twice")
-            times[code] = (nanoseconds(match[2]), nanoseconds(match[3]))
+            blocks = dict(BLOCK.findall(match[3]))
+            times[code] = (nanoseconds(match[2]), *(nanoseconds(blocks[name]) if name in blocks else None
+                                                   for name in ("column_slice", "var_bank")))
         elif line.startswith("access_error_pct"):
             match = ERROR.fullmatch(line)
             if not match or error is not None:
@@ -72,16 +76,20 @@ def draw(runs):
         colour = f"C{index}"
         model = [times[code][0] if times[code][0] is not None else float("nan") for code in CODES]
         measured = [(code, times[code][1]) for code in CODES if times[code][1] not in (None, WRONG)]
-        wrong = [code for code in CODES if times[code][1] == WRONG]
+        wrong = [code for code in CODES if WRONG in times[code][1:]]
+        macro = [(code, times[code][2]) for code in CODES if times[code][2] not in (None, WRONG)]
         note = "no error given" if error is None else f"error {error:g} %"
         ax.plot(list(CODES), model, color=colour, label=f"{corner}, {note}")
         ax.plot([code for code, _ in measured], [time for _, time in measured], "o", color=colour, markersize=5)
+        ax.plot([code for code, _ in macro], [time for _, time in macro], "s", color=colour, markersize=6,
+                fillstyle="none")
         ax.plot(wrong, [0.04] * len(wrong), "x", color=colour, transform=ax.get_xaxis_transform())
 
     handles, labels = ax.get_legend_handles_labels()
-    handles += [Line2D([], [], color="grey"), Line2D([], [], color="grey", marker="o", linestyle="none", markersize=5)]
-    labels += ["model", "transistors"]
-    if any(times[code][1] == WRONG for times, _ in runs.values() for code in CODES):
+    handles += [Line2D([], [], color="grey"), Line2D([], [], color="grey", marker="o", linestyle="none", markersize=5),
+                Line2D([], [], color="grey", marker="s", linestyle="none", markersize=6, fillstyle="none")]
+    labels += ["model", "column_slice", "var_bank"]
+    if any(WRONG in times[code][1:] for times, _ in runs.values() for code in CODES):
         handles.append(Line2D([], [], color="grey", marker="x", linestyle="none"))
         labels.append("transistors, wrong read")
     ax.legend(handles, labels, fontsize=7, loc="upper left")

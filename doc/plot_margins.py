@@ -63,7 +63,7 @@ def read_run(run):
     # the dashed line is the ratio's own mean less 5 sigma, which is not sign-off's
     # read_current_ratio_5sigma, because that goal takes each current at 5 sigma apart
     ratio = {"iread_ua / ileak15_ua": read / leakage}
-    capture = {corner: sample_values(run, "capture", f"{corner}_temp_-40.0", "margin0_c2_ns", "post.log")
+    capture = {corner: sample_values(run, "capture", rf"{corner}_temp_-40(?:\.0)?", "margin0_c2_ns", "post.log")
                for corner in CORNERS}
     return [(write, 0.2, "Write margin at ss_cold (V)", False),
             (hold, 0.15, "Hold margin at ff_hot (V)", False),

@@ -33,25 +33,28 @@ def edited(tmp_path, case, old, new):
 def test_access_values():
     times, error = plot_access.read_access(CASES / "yield_model_nominal.log")
     assert sorted(times) == list(range(8))
-    assert times[0] == (None, None)
-    assert times[2] == (3.174, None)
-    assert times[3] == (3.329, 3.646)
-    assert times[7] == (3.96, 4.233)
+    assert times[0] == (None, None, None)
+    assert times[1] == (3.024, None, None)
+    assert times[3] == (3.329, 3.646, None)
+    assert times[4] == (3.493, 3.787, 3.902)
     assert error == 0.29
 
 
 def test_access_wrong_read_without_error(tmp_path):
-    log = edited(tmp_path, "yield_model_nominal.log", "transistors 3.787 ns\naccess", "transistors wrong read\naccess")
+    log = edited(tmp_path, "yield_model_nominal.log", "column_slice 3.787 ns, var_bank 3.902 ns",
+                 "column_slice wrong read, var_bank wrong read")
     log.write_text(log.read_text().replace("access_error_pct = 0.29",
-                                           "a compared code has no access time, so no access error is given"))
+                                           "a compared run has no access time, so no access error is given"))
     times, error = plot_access.read_access(log)
-    assert times[4] == (3.493, plot_access.WRONG)
+    assert times[4] == (3.493, plot_access.WRONG, plot_access.WRONG)
     assert error is None
 
 
 @pytest.mark.parametrize("old, new", [
     ("model 3.329 ns", "model 3.3x29 ns"),
-    ("transistors 3.646 ns", "transistors 3.646"),
+    ("transistors column_slice 3.646 ns", "transistors column_slice 3.646"),
+    ("transistors column_slice 3.646 ns", "transistors 3.646 ns"),
+    ("column_slice 3.787 ns, var_bank 3.902 ns", "column_slice 3.787 ns var_bank 3.902 ns"),
     ("transistors not run\naccess at code 2", "transistors no correct read\naccess at code 2"),
     ("access_error_pct = 0.29", "access_error_pct = high"),
 ])

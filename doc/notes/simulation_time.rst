@@ -260,3 +260,55 @@ it with 4 mV steps within 30 mV of that, about 40 points: the same sample took
 code. At 22 s the capture adds about 180 CPU-minutes, 31 minutes of six jobs. signoff/sense_delay.toml
 runs ten short decks of the block alone and took 14 s of simulation in its
 run.
+
+The CI run of commit 6acb32a (`.ci/run` on a clean clone, 2026-12-25, nothing
+else running) was green in 89 minutes on 8 cores: the column and the sense
+delay about 1 minute, var_bank's rows 76 minutes (4,542 s) and its three
+faults 13 minutes (804 s). CPU minutes per bench from that run's folders (file
+times of each run; the trim and yield benches' own count of their children's
+CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - capture
+     - 501
+     - 155 (0.19 to 0.52 a run)
+   * - trim
+     - 5
+     - 126 (17.1 at ff_hot, 26.4 to 28.1 elsewhere)
+   * - macro_rw
+     - 11
+     - 98 (7.5 to 14.4 a run)
+   * - yield_model, five runs without samples and the two ss_cold samples
+     - 7
+     - 83
+   * - cross_rw
+     - 3
+     - 8
+   * - addr_steps, write_margin, macro_words, hold_margin, read_ratio,
+       bist_flow, bist_sim
+     - 213
+     - 17
+   * - faults: the two ss_cold yield samples again, addr_steps, bist_sim
+     - 3
+     - 16
+   * - total
+     -
+     - about 500
+
+The whole-macro runs hold about 3.2 GB each, a trim bench 4.1 GB while its two
+slices run side by side, and a yield run held up to 4.8 GB while its latch and
+replica arrays ran side by side; the free memory of this machine fell to
+0.3 GB once during the run. The yield bench now runs its arrays one after the
+other (commit 1b02806, after this run), which keeps each of its runs near 3 GB.
+
+The capture bench, new in this run, is the largest item. It runs six at a
+time like every job, although a run holds 0.3 GB, because signoff's job count
+is one number for the whole configuration and the whole-macro runs need it at
+six. The 60-minute budget is missed by 29 minutes; what is left to try is the
+same as before (fewer transistors in each run, or a capture sample shorter than
+25 reads of 20 ns), and no corner, sample or row was dropped to get here.

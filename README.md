@@ -29,43 +29,76 @@ The column (layout/column.tcl) and the sense delay (layout/sense_delay.tcl) are
 drawn, and every bench that holds them simulates their extraction, capacitance
 only; the rest of the periphery (control, row decoder, wordline drivers,
 flip-flops) and the bitcell benches are schematic, which is why signoff's table
-says "on the schematic" for every row. All figures below come
-from one run of `.ci/run` on a clean clone of commit 6eadb25 on 2026-12-25:
-green (exit 0) in 85 minutes on 8 cores, `SIGNOFF PASS column` and `SIGNOFF
-PASS var_bank`, with nothing on the pending list. CI is over the 60-minute
-budget: the design note "CI past its budget with the extracted column" has the
-CPU table (about 570 CPU-minutes).
+says "on the schematic" for every row. All figures below come from one run of
+`.ci/run` on a clean clone of commit 6acb32a on 2026-12-25, with nothing else
+running on the machine: green (exit 0) in 89 minutes on 8 cores, `SIGNOFF PASS
+column`, `SIGNOFF OPEN sense_delay` (its step minimum, on the pending list) and
+`SIGNOFF PASS var_bank`. CI is over the 60-minute budget; the CPU table is
+below.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | column_function: bits not read back (4 compared a run) | 0 | 0 in each run | every corner at -40 C and 125 C | extracted |
-| DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 165 devices match | column | drawn |
-| column area | reported | 309.37 um2 (2.53 by 122.28 um) | column | drawn |
+| DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 172 devices and 39 ports match | column | drawn |
+| column area | reported | 316.79 um2 | column | drawn |
 | planted layout fault rbl_strap_left_off | caught | caught by lvs | column | drawn |
+| sense delay DRC (KLayout and Magic), LVS | 0 errors, match | 0, 0, 118 devices and 8 ports match | sense_delay | drawn |
+| sense delay area | reported | 2,340 um2 (21.7 by 107.8 um) | sense_delay | drawn |
+| sense_delay_step_max (project) | at most 0.2 ns | 0.145 ns | ss_cold at -40 C; every corner at -40 C and 125 C | extracted |
+| sense_delay_step_min (project) | at least 0.1 ns | 0.044 ns, missed (pending); 8 of 10 conditions below 0.1 ns | sf_hot at -40 C | extracted |
 | function_typical: bits not read back (512 compared) | 0 | 0 | tt | extracted |
 | function_corners: bits not read back (512 compared) | 0 | 0 in each of 10 runs | every corner at -40 C and 125 C | extracted |
-| standby_leakage at 125 C | reported | 5.61, 1.019, 29.31, 27.51, 2.871 uA | tt, ss_cold, ff_hot, fs_cold, sf_hot | extracted |
+| standby_leakage at 125 C | reported | 5.855, 1.075, 30.51, 28.51, 3.063 uA | tt, ss_cold, ff_hot, fs_cold, sf_hot | extracted |
 | dout_hold_across_writes (project): crossings outside reads | 0 | 0 in each run | as function_corners | extracted |
 | function_distinct_words (project) | 0 bits | 0 | tt | extracted |
-| trim_window: chosen code and neighbours failing | 0 | 0 at every corner; search window [1, 7], code 4 | every corner | extracted |
-| access_time: clk to dout after trim | at most 6 ns | 5.54 ns | ss_cold | extracted |
-| access_time_stretch | at most 3 ns | 5.54 ns, missed (stretch) | ss_cold | extracted |
-| power | at most 400 uW | 165.5 uW | tt | extracted |
+| trim_window: chosen code and neighbours failing | 0 | 0 at every corner; search window [0, 7], code 3 | every corner | extracted |
+| trim_chosen_nominal (project) | code 3 | 3 at every corner | every corner | extracted |
+| access_time: clk to dout after trim | at most 6 ns | 4.716 ns | ss_cold | extracted |
+| access_time_stretch | at most 3 ns | 4.716 ns, missed (stretch) | ss_cold | extracted |
+| power | at most 400 uW | 175 uW | tt | extracted |
 | write margin of a 0 and of a 1, mean less 5 sigma | at least 0.2 V | 0.643 V, 0.636 V | ss_cold, 50 samples | schematic cell |
 | write margins at fs_cold, mean less 5 sigma (project) | at least 0.15 V | 0.353 V, 0.346 V | fs_cold, 50 samples | schematic cell |
 | hold margin, q = 1 and q = 0 lobes, mean less 5 sigma | at least 0.15 V | 0.430 V, 0.433 V | ff_hot, 50 samples | schematic cell |
 | read current ratio at 5 sigma | at least 20 | 33,314 | ff_hot, 50 samples | schematic cell |
-| vmin_model: lowest Va with per-bit failure under 1e-6 | at most 1.2 V | 1.2 V in both samples, model's code 4 | ss_cold, 2 samples | model, extracted column |
+| vmin_model: lowest Va with per-bit failure under 1e-6 | at most 1.2 V | 1.2 V in both samples, model's code 4 | ss_cold, 2 samples | model, extracted column and sense delay |
 | vmin_model_stretch | at most 1.0 V | 1.2 V, missed (stretch) | ss_cold, 2 samples | model |
-| model_access_error: model against column_slice, codes 3 to 5 | at most 10% | 0.678, 0.224, 0.811, 0.183, 0.596% | tt, ss_cold, ff_hot, fs_cold, sf_hot | model against extracted column |
-| sense margin at code 3, mean less 5 sigma (project) | above 0 | 0.576 to 0.686 ns | every corner, 50 samples | extracted |
-| droop margin at code 3, mean less 5 sigma (project) | above 0 | 439 to 799 mV | every corner, 50 samples | extracted |
-| floating_rbl_margin (project) | at least 100 mV | 622 mV | tt | schematic blocks |
+| model_access_error: model against column_slice at codes 2 to 4 and the whole macro at the model's code | at most 10% | 2.33, 1.56, 3.49, 2.14, 3.74% | tt, ss_cold, ff_hot, fs_cold, sf_hot | model against extracted column and sense delay |
+| capture_wrong_reads (project): wrong reads at codes 2 to 7, each read from the opposite dout | 0 | 0 in each of 50 samples | every corner at -40 C and 125 C | extracted |
+| capture_proxy_disagreements (project): margin sign against outcome, codes 0 to 7 | 0 | 0 in each of 50 samples | every corner at -40 C and 125 C | extracted |
+| 0-read margin at code 2, mean less 5 sigma (project) | above 0 | 0.052 to 0.175 ns (0.052 at fs_cold, -40 C) | every corner at -40 C and 125 C, 50 samples | extracted |
+| 1-read margin at code 2, mean less 5 sigma (project) | above 0 | 455 to 966 mV | every corner at -40 C and 125 C, 50 samples | extracted |
+| floating_rbl_margin (project): the capture bench's 1-read at code 3 | at least 100 mV | 650 mV | tt | extracted |
 | crossings (project): bits not read back | 0 | 0, 0, 0 | fs at -40 C, Va 1.3 V, Vmax 1.89 V; ss at 125 C; ff at -40 C, Va 1.8 V, Vmax 1.71 V | extracted |
-| address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.48 to 1.35 mV | every corner at -40 C and 125 C | extracted, in column_slice |
+| address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.52 to 2.11 mV | every corner at -40 C and 125 C | extracted, in column_slice |
 | bist_failures, bist_unknown_outputs | 0, 0 | 0, 0 | Icarus | |
 | bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 ns; 0 | 0.6228 ns (slow Liberty), 0.2074 ns (fast Liberty), 0 | OpenROAD flow, sky130hd, 5% derate, 20 ns clock | routed |
-| planted faults crossed_read_wordlines, trim_with_ce_low, read_port_minimum_width | caught | caught by address_steps, bist_failures and vmin_model (1.4 V in both samples) | | |
+| planted faults crossed_read_wordlines, trim_with_ce_low, read_port_minimum_width | caught | caught by address_steps, bist_failures and vmin_model (1.3 V in both samples) | | |
+
+Outside CI (datasheet, sections Chip samples and Yield model): the whole
+macro with every device's mismatch at ss_cold read back all 512 bits in each
+of three samples at codes 2, 3 and 4 (`make chip-samples`), and the model
+check is recorded with its failures.
+
+CI time and CPU, from the run folders of the CI run above (file times of each
+run, which for one single-threaded ngspice are close to its CPU time; the trim
+and yield benches' own count of their children's CPU time):
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| capture | 501 | 155 (0.19 to 0.52 a run) |
+| trim: eight-code search, neighbours, whole macro | 5 | 126 |
+| macro_rw, 16 extracted columns | 11 | 98 |
+| yield_model, without samples and the two ss_cold samples | 7 | 83 |
+| cross_rw | 3 | 8 |
+| addr_steps, write_margin, macro_words, the other short benches | 213 | 17 |
+| faults: vmin_model's two samples again, addr_steps at every point, bist_sim | 3 | 16 |
+| total | | about 500 |
+
+Of the 89 minutes, the rows took 76, the faults 13 (the rerun of the two
+yield samples, at the end and alone) and the build, tests, column and sense
+delay about 1. The whole-macro and trim runs hold 3 to 4 GB each, so CI runs
+six jobs at once on the 8 cores and 24 GB (design note "CI past its budget with
+the extracted column"); the 60-minute budget is missed by 29 minutes.
 
 var_bank has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies. The sense delay is a starved discharge with no bias
