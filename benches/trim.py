@@ -7,15 +7,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from varbank import trim, waveform  # noqa: E402
-from varbank.patterns import BITS, NOMINAL_CODE, PERIOD_NS, Cycle, clock_rise_ns, march_cycles  # noqa: E402
+from varbank import macro, trim  # noqa: E402
+from varbank.patterns import NOMINAL_CODE, clock_rise_ns, march_cycles  # noqa: E402
 from varbank.readback import score  # noqa: E402
 from varbank.spice import BenchError, environment, preamble, supplies, transient  # noqa: E402
-from varbank.stimulus import access_pins, trim_pins  # noqa: E402
+from varbank.stimulus import access_pins  # noqa: E402
 
 SEARCH_VA = 1.3
 SEARCH_TEMP = 125.0
-PERIOD = PERIOD_NS * 1e-9
 
 # code_slice holds a column for every code (circuits/generate.py, CODE_COLUMNS)
 SLICE_COLUMNS = trim.CODES
@@ -63,81 +62,6 @@ def map_text(results):
     return "".join("1" if results.get(code) else "0" for code in range(trim.CODES))
 
 
-# access time and power on the whole macro
-
-# Reads alternate between opposite words, so every dout bit switches both ways, and
-# the last two writes flip every cell of their row. din is 0 in every read, so half of
-# the data flip-flops fall at each timed read's edge, under a bit whose dout rises: of the
-# din patterns run (design note "Access time depends on din activity") the slowest.
-# The same cycles give the power.
-ACCESS_CYCLES = [
-    Cycle(0, 0, 0, 0),
-    Cycle(1, 1, 0, 0x5555),
-    Cycle(1, 0, 0, 0x5555),
-    Cycle(1, 1, 15, 0xAAAA),
-    Cycle(1, 0, 15, 0xAAAA),
-    Cycle(1, 1, 15, 0x5555),
-    Cycle(1, 0, 15, 0x5555),
-    Cycle(1, 1, 0, 0xAAAA),
-    Cycle(1, 0, 0, 0xAAAA),
-    Cycle(0, 0, 0, 0),
-]
-DIN_IN_READS = 0x0000
-POWER_CYCLES = range(1, 9)
-
-
-def macro(env, code, with_power, folders):
-    va, vmax = env["vdd"], env["vmax"]
-    cycles = ACCESS_CYCLES
-    stop_ns = clock_rise_ns(len(cycles))
-
-    din = [f"din{bit}" for bit in range(BITS)]
-    dout = [f"dout{bit}" for bit in range(BITS)]
-    lines = [
-        preamble(f"access time and power on var_bank at code {code}", env, env["temp"], ["var_bank"], folders),
-        f".param vdd={va:g}",
-        supplies(va, vmax),
-    ]
-    lines += access_pins(cycles, din, word_in_reads=DIN_IN_READS) + trim_pins(code)
-    lines += [
-        f"xbank clk ce we a0 a1 a2 a3 {' '.join(din)} trim0 trim1 trim2 {' '.join(dout)} va vmax vss var_bank",
-    ]
-    lines += [f"c{pin} {pin} 0 10f" for pin in dout]
-    names = ["v(clk)"] + [f"v({pin})" for pin in dout] + ["i(vva)", "i(vvmax)"]
-    time, values = transient(env, "macro", lines, names, f"tran 0.1n {stop_ns:g}n 0 0.25n")
-    columns = dict(zip(names, values))
-    traces = [columns[f"v({pin})"] for pin in dout]
-    half = va / 2
-
-    edges = waveform.crossings(time, columns["v(clk)"], half, +1)
-    if len(edges) < len(cycles):
-        raise BenchError(f"macro: {len(edges)} clock edges, expected {len(cycles)}")
-
-    bad_bits, _ = score(cycles, time * 1e9, traces, half)
-    if bad_bits:
-        print(f"macro: {bad_bits} bits read back wrong")
-        return None, None
-
-    # the first read starts from an unknown word, so timing uses the reads after it
-    timed = [index for index, cycle in enumerate(cycles) if cycle.ce and not cycle.we][1:]
-    access = []
-    for bit, trace in enumerate(traces):
-        events = waveform.crossings(time, trace, half)
-        delays = waveform.settling_delays([edges[cycle] for cycle in timed], events, PERIOD)
-        if None in delays:
-            print(f"macro: dout{bit} did not switch in every timed read")
-            return None, None
-        access += delays
-    access_ns = max(access) * 1e9
-
-    power_uw = None
-    if with_power:
-        start, finish = edges[POWER_CYCLES[0]], edges[POWER_CYCLES[0]] + len(POWER_CYCLES) * PERIOD
-        rails = [(va, columns["i(vva)"]), (vmax, columns["i(vvmax)"])]
-        power_uw = waveform.average_supply_power(time, rails, start, finish) * 1e6
-    return access_ns, power_uw
-
-
 def neighbours_of(code):
     return [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < trim.CODES]
 
@@ -176,7 +100,7 @@ def main(folders=(ROOT / "circuits",)):
         else:
             results = march(env, "neighbours_chosen", env["vdd"], env["vmax"], env["temp"], neighbours, folders)
         print(f"neighbour pass map {map_text(results)} (code 0 first, codes {neighbours} run)")
-    access_ns, power_uw = macro(env, chosen, env["corner"] == "tt", folders)
+    access_ns, power_uw = macro.run(env, chosen, folders, with_power=env["corner"] == "tt")
 
     print(f"neighbour_fails = {trim.neighbour_fails(chosen, results)}")
     print(f"chosen_code = {chosen}")

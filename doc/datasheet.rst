@@ -507,9 +507,11 @@ Yield model
 
 The yield model gives per-bit failure probability and access time against Va
 and trim code. Each failure mechanism (write of either value, hold of either
-state, read current ratio, 0-read sense timing and 1-read droop) is a margin
-with a mean and a sigma from an array of 64 independently drawn instances, and
-fails with its Gaussian tail. A read whose data is not at dout within the
+state, read current ratio, the 0-read after a 1 and the 1-read's droop) is a
+margin with a mean and a sigma from arrays of independently drawn instances
+(64 cells, ports and latches, 50 sense delays with their sae gates), and fails
+with its Gaussian tail. The 0-read is judged as the capture bench judges it:
+it fails when sae comes before the master has resolved the 0. A read whose data is not at dout within the
 10 ns read phase fails outright. A bit fails if any mechanism fails. The noise
 of the sense inverter is an estimate from .noise (3 to 6 mV referred to the
 RBL), because ngspice has no periodic noise analysis. The design note "Yield
@@ -561,8 +563,7 @@ faster periphery at low Va, not a better cell.
 bit_failure.png draws the first sample of every corner and both samples at
 ss_cold, with the tt run repeated on commit 6eadb25. doc/plot_yield.py,
 doc/plot_access.py and doc/plot_margins.py draw the plots from the run folders
-named here. margins.png comes from the CI run of commit 47bf026, whose margin
-benches have not changed since.
+named here. margins.png comes from the CI run of commit 6acb32a.
 
 .. image:: bit_failure.png
 
@@ -599,10 +600,11 @@ Area
 ----
 
 The drawn column (16 bitcells, the write driver with its RBL precharge, and
-the sense latch) is 2.53 um by 122.28 um, 309 um2, over its bounding box in
-build/column.gds (`make layout` at commit 94cd2ee). Columns abut at a pitch of
-2.28 um, and a bitcell is 2.28 um by 4.73 um (10.8 um2). The periphery and the
-macro are not drawn.
+the sense latch) is 2.53 um by 125.22 um, 316.79 um2, over its bounding box in
+build/column.gds, and the drawn sense delay 21.71 um by 107.82 um, 2,340 um2
+(`make layout` at commit 6acb32a; signoff's area figures of the CI run).
+Columns abut at a pitch of 2.28 um, and a bitcell is 2.28 um by 4.73 um
+(10.8 um2). The rest of the periphery and the macro are not drawn.
 
 .. image:: column_layout.png
 

@@ -565,6 +565,18 @@ proc wire_v {x y0 y1} {
 proc wire_h {y x0 x1} {
     rect m1 [expr {min($x0, $x1) - 0.13}] [expr {$y - 0.13}] [expr {max($x0, $x1) + 0.13}] [expr {$y + 0.13}]
 }
+
+# from (x, y) along metal2 to the jog at height jog, across on metal1 to the switch's column
+# at target, and along it to the switch's contact at y_end
+proc jog_to_switch {x y jog target y_end} {
+    wire_v $x $y $jog
+    via1 $x $jog x
+    wire_h $jog $x $target
+    via1 $target $jog x
+    wire_v $target $jog $y_end
+    via1 $target $y_end
+}
+
 set gap_va [expr {$row_va_y + $gap_contact}]
 set gap_vmax [expr {$row_vmax_y + $gap_contact}]
 set shifter_low [expr {$row_vmax_y - 0.3 - 0.84 - 0.3}]
@@ -589,26 +601,14 @@ foreach bit {0 1 2} x $group_x {
     wire_h $gap_va [expr {$x + 0.925}] $cb_x
     via1 $cb_x $gap_va
     via1 $cb_x $shifter_low
-    set cb_jog [lindex $jog_cb $bit]
-    wire_v $cb_x $shifter_low $cb_jog
-    via1 $cb_x $cb_jog x
-    wire_h $cb_jog $cb_x $switch_cb($bit)
-    via1 $switch_cb($bit) $cb_jog x
-    wire_v $switch_cb($bit) $cb_jog -0.625
-    via1 $switch_cb($bit) -0.625
+    jog_to_switch $cb_x $shifter_low [lindex $jog_cb $bit] $switch_cb($bit) -0.625
 
     wire_h $gap_vmax [expr {$x + 0.65}] [expr {$x + 2.89}]
 
     set sg_x [expr {$x + 3.315}]
     mcon $sg_x $gap_vmax
     via1 $sg_x $gap_vmax
-    set sg_jog [lindex $jog_sg $bit]
-    wire_v $sg_x $gap_vmax $sg_jog
-    via1 $sg_x $sg_jog x
-    wire_h $sg_jog $sg_x $switch_sg($bit)
-    via1 $switch_sg($bit) $sg_jog x
-    wire_v $switch_sg($bit) $sg_jog -4.975
-    via1 $switch_sg($bit) -4.975
+    jog_to_switch $sg_x $gap_vmax [lindex $jog_sg $bit] $switch_sg($bit) -4.975
 }
 
 # replica row gate: rpb to its inverter and the replica shifter, rp to the shifter
