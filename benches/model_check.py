@@ -13,8 +13,10 @@ CORNER = "ss_cold"
 # -40 C; otherwise each Va would draw 50 samples at 125 C as well.
 CORNER_TEMP = -40
 CAPTURE_SAMPLES = 50
-# capture runs side by side, one ngspice each; the yield bench runs two decks at a time itself
-CAPTURE_JOBS = 2
+# runs side by side: a capture run holds about 0.3 GB, a yield run up to about 3 GB (its runs
+# without samples and with them, at once)
+CAPTURE_JOBS = 4
+MODEL_JOBS = 3
 CONFIDENCE = 0.95
 # The count of wrong reads is judged where the model gives 0.1 to 0.5 a read: at its Vmin, 1e-6 a
 # read, 50 samples show no wrong read whatever the truth, so there only the margin is compared.
@@ -292,7 +294,7 @@ def find_band(config, out, code, grid):
         va = next_va(known.items())
         if va in known:
             raise CheckError(f"the search returns to Va {va:g}, whose failure {known[va]:.3g} is outside the band")
-        signoff_sim(config, "yield_model", out / f"model_va{step}", 2, va=va)
+        signoff_sim(config, "yield_model", out / f"model_va{step}", 2, va=va, jobs=MODEL_JOBS)
         figures_found, run_lines = model_run(out / f"model_va{step}")
         if figures_found.get("model_code") != code or (va, code) not in run_lines:
             raise CheckError(f"the model run at Va {va:g} gives code {figures_found.get('model_code')} "
@@ -323,11 +325,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/var_bank.toml")
     parser.add_argument("--out", default="build/model_check")
+    parser.add_argument("--model-from", metavar="FOLDER",
+                        help="take the model's sweep from the yield bench's samples in an earlier run's folder "
+                             "(a sign-off run's, such as build/signoff/var_bank, or a model check's model folder) "
+                             "instead of running them again")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
 
-    signoff_sim(arguments.config, "yield_model", out / "model", 2)
-    found, grid = model_run(out / "model")
+    model_folder = out / "model"
+    if arguments.model_from:
+        model_folder = ROOT / arguments.model_from
+        print(f"model's sweep from {model_folder}")
+    else:
+        signoff_sim(arguments.config, "yield_model", model_folder, 2, jobs=MODEL_JOBS)
+    found, grid = model_run(model_folder)
     if "vmin_v" not in found or "model_code" not in found:
         raise CheckError("the model gives no Vmin or no code at ss_cold, so there is nothing to check")
     vmin, code = found["vmin_v"], int(found["model_code"])

@@ -247,7 +247,7 @@ def test_find_band_brackets_a_broken_level(monkeypatch):
     runs = []
     answers = {1.16: {(1.16, 4): {"mean": math.nan, "sigma": math.nan, "p0": 1.0, "p1": 1.0}},
                1.19: {(1.19, 4): sense(0.2)}}
-    monkeypatch.setattr(check, "signoff_sim", lambda config, bench, out, samples, va: runs.append(va))
+    monkeypatch.setattr(check, "signoff_sim", lambda config, bench, out, samples, va, jobs: runs.append(va))
     monkeypatch.setattr(check, "model_run", lambda folder: ({"model_code": 4}, answers[runs[-1]]))
     grid = {(1.1, 4): {"mean": math.nan, "sigma": math.nan, "p0": 1.0, "p1": 1.0}, (1.2, 4): sense(4e-9),
             (1.3, 4): sense(1e-26)}
