@@ -525,43 +525,42 @@ per-bit failure is under 1e-6 at that code, with every higher swept Va passing.
    :header-rows: 1
 
    * - Corner
-     - Model's code
+     - Model's code, samples 1 and 2
      - Vmin, samples 1 and 2
      - What fails below Vmin
    * - tt
-     - 4
-     - 1.0 V, 1.0 V
-     - nothing down to 1.0 V
+     - 4, 4
+     - 1.1 V, 1.0 V
+     - the 0-read at 1.0 V in sample 1 (2.7e-6 a bit)
    * - ss_cold
-     - 4
+     - 4, 4
      - 1.2 V, 1.2 V (limit 1.2 V, stretch 1.0 V)
-     - the periphery at 1.0 and 1.1 V
+     - at 1.0 and 1.1 V the sense delay gives no sae inside the read phase
    * - ff_hot
-     - 3
+     - 4, 3
      - 1.0 V, 1.0 V
      - nothing down to 1.0 V
    * - fs_cold
-     - 4
-     - 1.1 V, 1.1 V
-     - a read path edge at 1.0 V
+     - @@FS_CODE@@
+     - @@FS_VMIN@@
+     - @@FS_BELOW@@
    * - sf_hot
-     - 4
+     - 4, 4
      - 1.0 V, 1.0 V
      - nothing down to 1.0 V
 
-The figures come from the same runs, with mismatch (two fixed-seed samples at
-each corner; CI runs the samples at ss_cold only, and its run of commit 6eadb25
-gave 1.2 V in both). At ss_cold the nearest
-mechanism above Vmin is the 0-read at 1.2 V (per-bit failure 1e-25 and 6e-34 in
-the two samples). At 1.0 and 1.1 V the periphery on Va stops working at ss,
--40 C, before any cell margin runs out. At 1.0 V the sae gate does not lift
-sae within its pulse, and at 1.1 V a stage of the read path has no edge or dout
-does not follow the latch within 2 ns, so those levels fail outright. The
-1.0 V stretch is therefore missed at ss_cold and fs_cold, and would need a
-faster periphery at low Va, not a better cell.
+ss_cold comes from the CI run of commit 6acb32a, the other corners from
+`signoff sim signoff/var_bank.toml yield_model --corner C --samples 2` on
+commit 1b02806 (2026-12-25; the same model and block sweeps, its arrays run one
+after the other). At ss_cold the 0-read is the only mechanism near 1e-6 at
+1.2 V and above (per-bit failure 5.9e-9 and 2.0e-12 at 1.2 V in the two
+samples). Below 1.2 V the read path on Va at ss, -40 C no longer brings sae
+inside the 10 ns read phase, so those levels fail outright, before any cell
+margin runs out, and the 1.0 V stretch would need a faster read path at low
+Va rather than a better cell.
 
 bit_failure.png draws the first sample of every corner and both samples at
-ss_cold, with the tt run repeated on commit 6eadb25. doc/plot_yield.py,
+ss_cold, from the runs named above. doc/plot_yield.py,
 doc/plot_access.py and doc/plot_margins.py draw the plots from the run folders
 named here. margins.png comes from the CI run of commit 6acb32a.
 
@@ -595,6 +594,44 @@ compared a run.
 
 Run on commit aff9827 on 2026-12-25 (`signoff sim signoff/var_bank.toml chip_rw
 --corner ss_cold --samples 3 --at code=2,3,4 -j 3`); no sample failed.
+
+Model against the transistors
+-----------------------------
+
+`make model-check` holds the yield model against the capture bench with
+mismatch at ss_cold, -40 C, at the model's code, on the model's sample 1. The
+run recorded here read the model's samples from the CI run of commit 6acb32a
+(`python3 benches/model_check.py --model-from build/signoff/var_bank`, commit
+64fb86c, 2026-12-25). The model fails both checks, in the direction of
+failure: it puts the 0-read about 0.2 ns closer to failing than the
+transistors do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Capture bench, 50 samples
+     - Model
+     - Agrees
+   * - 0-read margin at Vmin (1.2 V, code 4), mean
+     - 1.237 ns (95%: 1.191 to 1.283)
+     - 1.016 ns
+     - no
+   * - the same, sigma
+     - 0.162 ns (95%: 0.135 to 0.201)
+     - 0.178 ns
+     - yes
+   * - wrong 0-reads after a 1 at 1.16 V, code 1
+     - 0 of 50 (95%: 0 to 0.071 a read)
+     - 0.209 a read
+     - no
+   * - wrong 1-reads after a 0 at 1.16 V, code 1
+     - 0 of 50 (95%: 0 to 0.071 a read)
+     - 0
+     - yes
+
+The design note "Yield model" (section "Model check") has the search for the
+1.16 V point and what the gap may come from.
 
 Area
 ----

@@ -177,16 +177,18 @@ runs of fewer than 50 samples made while choosing it:
 Code 0 in this design
 ---------------------
 
-The bench was specified with code 0 reading too early, so that
-its negative margins would come with wrong reads and check the margins near
+The bench was specified with code 0 reading too early, so that its negative
+margins would come with wrong reads in every sample and check the margins near
 their boundary. With the clocked-inverter master and the drawn sense delay,
-code 0 reads right in every sample run so far at every corner and both
-temperature ends (the capture runs of this issue, 8 to 26 samples a condition,
-and the trim search, whose window is [0, 7]), so at the corners' own Va no
-sample has a negative margin. The margins are checked near their boundary
-where the model check lowers Va until the model gives 0.1 to 0.5 wrong reads a
-read: every capture sample counts its disagreements there too (section "Model
-check" of the design note "Yield model").
+code 0 reads right in every sample run: in the CI run of commit 6acb32a its
+0-read margin is 0.008 ns at the least (ss_cold, 125 C) and at least 0.020 ns at
+every other condition, and the trim search passes it at every corner. The model
+check's capture runs at ss_cold, -40 C and Va 1.2 and 1.16 V (design note
+"Yield model", section "Model check") read every code right too, with code 0's
+margin at least 0.168 ns at 1.16 V. So no run so far has put a margin below
+zero: the margins and outcomes agree in every read run, down to 8 ps above the
+boundary, but a negative margin with its wrong read has not been seen. This is
+open (signoff/pending, capture-boundary).
 
 The landed latch in the bench
 -----------------------------

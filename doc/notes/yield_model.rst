@@ -258,8 +258,69 @@ bench with mismatch at ss_cold, at the model's code, on sample 1 of the model:
   taken as linear in Va, in at most three runs of the model.
 
 A count at 1e-6 a read decides nothing in 50 samples, so the count is not
-judged at Vmin. The check prints its tables and ends with 1 when the model lies
-outside an interval, and with 2 when a run or a figure is missing.
+judged at Vmin. A Va at which the model's read path breaks (no sae inside the
+read phase) stands as a failure of 1 a read, so that the search brackets it.
+The check prints its tables and ends with 1 when the model lies outside an
+interval, and with 2 when a run or a figure is missing. `--model-from FOLDER`
+reads the model's samples from an earlier run, such as a sign-off run's folder,
+instead of running them again.
+
+At the model's Vmin, 1.2 V at code 4 (sample 1 of the CI run of commit
+6acb32a, read by `python3 benches/model_check.py --model-from` that run's
+folder on commit 64fb86c, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - 0-read margin mean (ns)
+     - sigma (ns)
+   * - capture, 50 samples (95% interval)
+     - 1.237 (1.191 to 1.283)
+     - 0.162 (0.135 to 0.201)
+   * - model
+     - 1.016
+     - 0.178
+
+The model's sigma lies inside the capture's interval and its mean does not:
+the model puts the 0-read 0.22 ns closer to failing than the transistors do,
+so it errs toward failure. No wrong 0-read in the 50 samples, against a model
+failure of 5.9e-9 a read. Where the gap comes from was not separated by a run;
+the model counts the port's current only from the wordline at 90% of Vmax,
+which errs slow in the same direction, and the wordline rises more slowly at
+1.2 V than at 1.3 V.
+
+The search for a Va in the band ran the model at 1.16 V, between the broken
+1.1 V and the 1.2 V Vmin. There the model's code 4 gave 7.7e-4 a read, and
+code 1 gave 0.209, inside the band, so the count was taken at code 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read at Va 1.16 V, code 1
+     - Wrong in 50 capture samples
+     - Model failure a read
+     - 95% interval of the count's rate
+     - Agrees
+   * - 0 after 1
+     - 0
+     - 0.209
+     - 0 to 0.071
+     - no
+   * - 1 after 0
+     - 0
+     - 0
+     - 0 to 0.071
+     - yes
+
+The model fails this check too, in the same direction: at 1.16 V the capture
+bench reads every code right in all 50 samples, code 0 included (0-read margin
+at least 0.168 ns), where the model gives code 1 a failure of 0.21 a read. The
+model is pessimistic at low Va by about 0.2 ns of 0-read margin; its Vmin of
+1.2 V errs toward a higher Vmin, and the gap is open. Runs:
+`python3 benches/model_check.py --model-from` the CI run's folder, on commit
+64fb86c (2026-12-25); the model run at 1.16 V and both capture runs are that
+check's own.
 
 Simulation time and memory
 --------------------------

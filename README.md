@@ -74,10 +74,15 @@ below.
 | bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 ns; 0 | 0.6228 ns (slow Liberty), 0.2074 ns (fast Liberty), 0 | OpenROAD flow, sky130hd, 5% derate, 20 ns clock | routed |
 | planted faults crossed_read_wordlines, trim_with_ce_low, read_port_minimum_width | caught | caught by address_steps, bist_failures and vmin_model (1.3 V in both samples) | | |
 
-Outside CI (datasheet, sections Chip samples and Yield model): the whole
-macro with every device's mismatch at ss_cold read back all 512 bits in each
-of three samples at codes 2, 3 and 4 (`make chip-samples`), and the model
-check is recorded with its failures.
+Outside CI (datasheet, sections Chip samples and Model against the
+transistors): the whole macro with every device's mismatch at ss_cold read back
+all 512 bits in each of three samples at codes 2, 3 and 4 (`make
+chip-samples`, commit aff9827). The model check fails: at the model's Vmin
+(1.2 V, code 4) 50 capture samples give a 0-read margin of 1.237 ns (95%
+interval 1.191 to 1.283) against the model's 1.016 ns, its sigma agreeing, and
+at 1.16 V, code 1, no wrong 0-read in 50 samples where the model predicts 0.21
+a read: the model errs about 0.2 ns toward failure at low Va (commit 64fb86c,
+on the CI run's model samples).
 
 CI time and CPU, from the run folders of the CI run above (file times of each
 run, which for one single-threaded ngspice are close to its CPU time; the trim
