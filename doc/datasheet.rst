@@ -541,9 +541,9 @@ per-bit failure is under 1e-6 at that code, with every higher swept Va passing.
      - 1.0 V, 1.0 V
      - nothing down to 1.0 V
    * - fs_cold
-     - @@FS_CODE@@
-     - @@FS_VMIN@@
-     - @@FS_BELOW@@
+     - 4, 4
+     - 1.2 V, 1.1 V
+     - at 1.1 V in sample 1 dout does not follow the latch; at 1.0 V no sae inside the read phase
    * - sf_hot
      - 4, 4
      - 1.0 V, 1.0 V
@@ -551,8 +551,9 @@ per-bit failure is under 1e-6 at that code, with every higher swept Va passing.
 
 ss_cold comes from the CI run of commit 6acb32a, the other corners from
 `signoff sim signoff/var_bank.toml yield_model --corner C --samples 2` on
-commit 1b02806 (2026-12-25; the same model and block sweeps, its arrays run one
-after the other). At ss_cold the 0-read is the only mechanism near 1e-6 at
+2026-12-25: tt and ff_hot on commit 1b02806, fs_cold and sf_hot on commit
+0edf52b (the same model and block sweeps as in CI, its arrays run one after
+the other). At ss_cold the 0-read is the only mechanism near 1e-6 at
 1.2 V and above (per-bit failure 5.9e-9 and 2.0e-12 at 1.2 V in the two
 samples). Below 1.2 V the read path on Va at ss, -40 C no longer brings sae
 inside the 10 ns read phase, so those levels fail outright, before any cell
