@@ -152,6 +152,11 @@ against 50 samples of the capture bench:
     make chip-samples
     make model-check
 
+The model check runs the yield bench's two ss_cold samples first; after a
+sign-off run it can read them from that run's folder instead:
+
+    python3 benches/model_check.py --model-from build/signoff/var_bank
+
 `bash .ci/run` builds everything from source, runs the tests and then
 `signoff run` on each configuration in `signoff/`.
 
