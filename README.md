@@ -34,7 +34,11 @@ says "on the schematic" for every row. All figures below come from one run of
 running on the machine: green (exit 0) in 89 minutes on 8 cores, `SIGNOFF PASS
 column`, `SIGNOFF OPEN sense_delay` (its step minimum, on the pending list) and
 `SIGNOFF PASS var_bank`. CI is over the 60-minute budget; the CPU table is
-below.
+below. The commits after 6acb32a change documents, tests and plots, run the
+yield bench's latch and replica arrays one after the other (the same decks, for
+memory), and time the trim bench's macro through the yield bench's own access
+sequence (`signoff sim` of the trim bench at tt on commit 9d567e0 gave the same
+window, code, 3.247 ns and 175 uW).
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
