@@ -27,7 +27,8 @@ build/sense_delay.gds: layout/sense_delay.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sense_delay.tcl
 	test -f $@
 
-test: netlists
+# the slice-load tests extract the drawn column, so the layouts come first
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 
 verilog-test:

@@ -134,7 +134,7 @@ write and read-back at 27 C:
 
     make check
 
-The tests (netlists typed out again, then the Python tests):
+The tests (netlists typed out again and the layouts built, then the Python tests):
 
     make test
 
