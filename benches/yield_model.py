@@ -37,6 +37,8 @@ WRITE_DRAWS = DRAWS // 2
 DELAY_DRAWS = 50
 DELAY_DECKS = 2
 DELAY_SEED_OFFSET = 1000
+# the header's fixed seed, which the arrays need and a later replica deck moves
+SEED_OPTION = re.compile(r"^(\.option.*\bseed\s*=\s*)(\d+)", re.IGNORECASE | re.MULTILINE)
 # the rbl grid of the read-port sweeps
 RBL_START, RBL_STOP, RBL_STEP = 0.2, 1.8, 0.04
 # sense trips are looked for between these shares of va
@@ -105,7 +107,7 @@ def array_env(env):
     switched, count = re.subn(r"(MC_MM_SWITCH\s*=\s*)0\b", r"\g<1>1", text)
     if count != 1:
         raise BenchError(f"{env['header']}: {count} MC_MM_SWITCH settings, expected one")
-    if not re.search(r"^\.option.*\bseed\s*=\s*\d+", text, re.IGNORECASE | re.MULTILINE):
+    if not SEED_OPTION.search(text):
         raise BenchError(f"{env['header']}: no fixed seed for the arrays' mismatch")
     path = env["folder"] / "header_arrays.spice"
     path.write_text(switched)
@@ -369,12 +371,9 @@ def latch_deck(env, name, temp, levels, falls, pulses):
 
 def reseeded(env, offset, tag):
     """env with a copy of its header whose fixed seed is offset further."""
-    text = env["header"].read_text()
-    found = re.findall(r"^(\.option.*\bseed\s*=\s*)(\d+)", text, re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"{env['header']}: {len(found)} fixed seeds, expected one")
-    text = re.sub(r"^(\.option.*\bseed\s*=\s*)(\d+)", lambda match: f"{match[1]}{int(match[2]) + offset}", text,
-                  flags=re.IGNORECASE | re.MULTILINE)
+    text, count = SEED_OPTION.subn(lambda match: f"{match[1]}{int(match[2]) + offset}", env["header"].read_text())
+    if count != 1:
+        raise BenchError(f"{env['header']}: {count} fixed seeds, expected one")
     path = env["folder"] / f"header_{tag}.spice"
     path.write_text(text)
     return {**env, "header": path}

@@ -16,9 +16,10 @@ PNG = Path(__file__).resolve().parent / "access_codes.png"
 CODES = range(8)
 WRONG = "wrong read"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RUN = rf"(?:column_slice|var_bank) (?:{WRONG}|{NUMBER} ns)"
-ACCESS = re.compile(rf"access at code (\d+): model (none|{NUMBER} ns), transistors (not run|{RUN}(?:, {RUN})*)")
-BLOCK = re.compile(rf"(column_slice|var_bank) ({WRONG}|{NUMBER} ns)")
+# the blocks whose access the bench compares, in the order of the times read_access gives
+BLOCKS = ("column_slice", "var_bank")
+BLOCK = rf"({'|'.join(BLOCKS)}) ({WRONG}|{NUMBER} ns)"
+ACCESS = re.compile(rf"access at code (\d+): model (none|{NUMBER} ns), transistors (not run|{BLOCK}(?:, {BLOCK})*)")
 ERROR = re.compile(rf"access_error_pct = ({NUMBER})")
 
 
@@ -47,9 +48,9 @@ def read_access(log):
             code = int(match[1])
             if code in times:
                 raise ValueError(f"{log}:{number}: code {code} is given twice")
-            blocks = dict(BLOCK.findall(match[3]))
+            blocks = dict(re.findall(BLOCK, match[3]))
             times[code] = (nanoseconds(match[2]), *(nanoseconds(blocks[name]) if name in blocks else None
-                                                   for name in ("column_slice", "var_bank")))
+                                                   for name in BLOCKS))
         elif line.startswith("access_error_pct"):
             match = ERROR.fullmatch(line)
             if not match or error is not None:
