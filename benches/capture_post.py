@@ -9,13 +9,16 @@ from varbank import capture  # noqa: E402
 from varbank.measure import read_wrdata  # noqa: E402
 
 run = Path(os.environ["SIGNOFF_DIR"])
-sweep, (sense,) = read_wrdata(run / "capture_trip.txt", 1)
 time, (va, rd, sae, saeb, rbl, m2, q, replica) = read_wrdata(run / "capture.txt", 8)
 supply = float(va[-1])
-trip_v = capture.trip_from_sweep(sweep, sense, supply)
+trip_v = capture.trip_from_bisection((run / "capture_trip.txt").read_text(), supply)
 
 outcomes = capture.judge(time, supply, rd, sae, saeb, rbl, m2, q, trip_v, replica)
 values = capture.figures(outcomes)
+for outcome in outcomes:
+    if outcome.unstarted:
+        print(f"the {outcome.read.expected}-read at code {outcome.read.code} started with dout already "
+              f"{outcome.read.expected}, after a wrong read, and counts as wrong")
 for name, value in values.items():
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 print(f"trip_v = {trip_v:.5g}")

@@ -135,7 +135,8 @@ def idle_row_gate(net):
     """Read row gate of row 4 with row 0 selected: its low-pair predecode input high, its high-pair one low.
 
     Row 1's gate, with the low-pair input low instead, leaves two stack nodes isolated, which
-    costs the dc sweep of the trip a gmin stepping at every point at ss_cold.
+    cost the dc sweep that placed the trip before its bisection a gmin stepping at every point at
+    ss_cold.
     """
     text = (HERE.parent / "circuits" / "row_decoder.spice").read_text()
     gate = next(words for words in instances(text, "row_decoder") if pins(words)[1] == "rinb4")
@@ -213,28 +214,47 @@ def capture():
     lines += ["* every cell stores 0 but row 1, so that 15 read ports leak in a 1-read",
               ".ic " + cells[0], *(f"+ {text}" for text in cells[1:]), ""]
 
-    lines += ["* rbl held through 1 ohm for the dc sweep of the trip only, open in the transient",
+    lines += ["* rbl held through 1 ohm for the trip's operating points only, open in the transient",
               "vforce force 0 0",
               "rforce force xcol.rbl 1e15", ""]
 
     saved = "v(va) v(rd) v(sae) v(xcol.xsense.saeb) v(xcol.rbl) v(xcol.xsense.m2) v(q) v(xdelay.rbl)"
+    low, high = capture_reads.TRIP_LOW_SHARE, capture_reads.TRIP_HIGH_SHARE
     lines += [".control",
               "set num_threads=1",
               "alter rforce = 1",
-              "let sweep_low = 0.25*@vva[dc]",
-              "let sweep_high = 0.85*@vva[dc]",
-              "save v(xcol.xsense.s)",
-              # Every point of this sweep costs about 220 Newton iterations, as much as the deck's
-              # operating point, so a 30 mV sweep places the trip and a 4 mV one around it resolves
-              # it: about 40 points where one 5 mV sweep took 157 and 21 of a sample's 35 CPU
-              # seconds (tt, -40 C, sample 1: the same trip to 10 uV, the same margins).
-              "let half = 0.5*@vva[dc]",
-              "dc vforce $&sweep_low $&sweep_high 30m",
-              "meas dc coarse_trip when v(xcol.xsense.s)=$&half fall=1",
-              "let fine_low = coarse_trip - 0.03",
-              "let fine_high = coarse_trip + 0.03",
-              "dc vforce $&fine_low $&fine_high 4m",
-              "wrdata capture_trip.txt v(xcol.xsense.s)",
+              # The trip is bisected with operating points. A point of a DC sweep of this deck costs
+              # as many Newton iterations as a fresh operating point, about 200, since each one
+              # steps gmin again, so 16 operating points replace a sweep's 40 (design note on
+              # simulation time).
+              f"let bound = {low:g}*@vva[dc]",
+              "set low = \"$&bound\"",
+              f"let bound = {high:g}*@vva[dc]",
+              "set high = \"$&bound\"",
+              "let bound = 0.5*@vva[dc]",
+              "set half = \"$&bound\"",
+              "alter vforce dc = $low",
+              "op",
+              "let level = v(xcol.xsense.s)",
+              "set s_low = \"$&level\"",
+              "alter vforce dc = $high",
+              "op",
+              "let level = v(xcol.xsense.s)",
+              "set s_high = \"$&level\"",
+              f"repeat {capture_reads.TRIP_HALVINGS}",
+              "  let middle = ($low + $high)/2",
+              "  set middle = \"$&middle\"",
+              "  alter vforce dc = $middle",
+              "  op",
+              "  if v(xcol.xsense.s) > $half",
+              "    set low = $middle",
+              "  else",
+              "    set high = $middle",
+              "  end",
+              "  destroy",
+              "end",
+              "echo \"$s_low $s_high $low $high\" > capture_trip.txt",
+              "alter vforce dc = 0",
               "alter rforce = 1e15", "",
               f"save {saved}",
               # Truncation error at trtol 1 sets the step: the margins come within 7 ps of a

@@ -250,7 +250,7 @@ def margin_check(config, out, vmin, code, modelled):
     signoff_sim(config, "capture", out / "capture_vmin", CAPTURE_SAMPLES, va=vmin, jobs=CAPTURE_JOBS,
                 at_corner_temp=True)
     margin, wrong = f"margin0_c{code}_ns", f"wrong0_c{code}"
-    samples = capture_samples(out / "capture_vmin", [margin, wrong])
+    samples = started(capture_samples(out / "capture_vmin", [margin, wrong, f"unstarted0_c{code}"]), 0, code)
     mean, sigma = mean_sigma([sample[margin] for sample in samples])
     means, sigmas = mean_interval(mean, sigma, len(samples)), sigma_interval(sigma, len(samples))
     wrong_reads = int(sum(sample[wrong] for sample in samples))
@@ -304,14 +304,30 @@ def find_band(config, out, code, grid):
     raise CheckError(f"no Va or code with a model 0-read failure in {FAILURE_BAND} after {SEARCH_STEPS} model runs")
 
 
+def started(samples, kind, code):
+    """The samples whose kind-read at code started from the opposite dout.
+
+    From the code that the capture bench's row counts, its reads follow one another with no setup
+    read, so a read after a wrong one starts with its own value and shows nothing of its own.
+    """
+    kept = [sample for sample in samples if not sample[f"unstarted{kind}_c{code}"]]
+    if len(kept) < len(samples):
+        print(f"{len(samples) - len(kept)} of {len(samples)} samples leave out the {kind}-read at code {code}: "
+              "it followed a wrong read and started with its own value")
+    if not kept:
+        raise CheckError(f"no sample's {kind}-read at code {code} started from the opposite dout")
+    return kept
+
+
 def count_check(folder, code, va, modelled):
     names = [f"wrong0_c{code}", f"wrong1_c{code}"]
-    samples = capture_samples(folder, names)
+    every = capture_samples(folder, names + [f"unstarted0_c{code}", f"unstarted1_c{code}"])
     agree = True
-    print(f"\nWrong reads at Va {va:g} V, code {code}, {len(samples)} capture samples")
+    print(f"\nWrong reads at Va {va:g} V, code {code}, {len(every)} capture samples")
     print("| read | wrong | model failure a read | 95% interval of the count's rate | agrees |")
     print("|---|---|---|---|---|")
     for kind, name, rate in (("0 after 1", names[0], modelled["p0"]), ("1 after 0", names[1], modelled["p1"])):
+        samples = started(every, int(kind[0]), code)
         wrong = int(sum(sample[name] for sample in samples))
         interval = clopper_pearson(wrong, len(samples))
         agrees = inside(rate, interval)

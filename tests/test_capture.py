@@ -60,7 +60,8 @@ def judged(outcomes):
 
 def test_sequence_reads_every_code_both_ways_starting_opposite():
     sequence = capture.reads()
-    assert len(sequence) == 1 + 3 * capture.CODES
+    # a setup read between the two reads of each code below the counted ones only
+    assert len(sequence) == 1 + 2 * capture.CODES + capture.UPPER_CODE
     held = None
     for read in sequence:
         if read.judged:
@@ -71,19 +72,27 @@ def test_sequence_reads_every_code_both_ways_starting_opposite():
     assert all(read.code == capture.SETUP_CODE for read in sequence if not read.judged)
 
 
-def test_trip_is_the_falling_crossing_of_half_va():
-    rbl = np.linspace(0.3, 1.1, 81)
-    sense = np.interp(rbl, [0.3, 0.65, 0.75, 1.1], [VA, VA, 0.0, 0.0])
-    assert capture.trip_from_sweep(rbl, sense, VA) == pytest.approx(0.7, abs=1e-9)
+def bracket_text(low, high, s_low=VA, s_high=0.0):
+    return f"{s_low} {s_high} {low} {high}\n"
 
 
-def test_trip_needs_exactly_one_crossing():
-    rbl = np.linspace(0.3, 1.1, 81)
-    with pytest.raises(ValueError):
-        capture.trip_from_sweep(rbl, np.full_like(rbl, VA), VA)
-    bumpy = np.interp(rbl, [0.3, 0.5, 0.6, 0.7, 0.8, 1.1], [VA, 0.0, 0.0, VA, 0.0, 0.0])
-    with pytest.raises(ValueError):
-        capture.trip_from_sweep(rbl, bumpy, VA)
+def test_trip_is_the_middle_of_the_final_bracket():
+    width = (capture.TRIP_HIGH_SHARE - capture.TRIP_LOW_SHARE) * VA / 2 ** capture.TRIP_HALVINGS
+    assert capture.trip_from_bisection(bracket_text(0.7, 0.7 + width), VA) == pytest.approx(0.7 + width / 2)
+
+
+def test_trip_bisection_must_straddle_half_va_and_be_halved():
+    width = (capture.TRIP_HIGH_SHARE - capture.TRIP_LOW_SHARE) * VA / 2 ** capture.TRIP_HALVINGS
+    with pytest.raises(ValueError, match="straddle"):
+        capture.trip_from_bisection(bracket_text(0.7, 0.7 + width, s_low=0.2), VA)
+    with pytest.raises(ValueError, match="straddle"):
+        capture.trip_from_bisection(bracket_text(0.7, 0.7 + width, s_high=1.0), VA)
+    with pytest.raises(ValueError, match="halved"):
+        capture.trip_from_bisection(bracket_text(0.7, 0.75), VA)
+    with pytest.raises(ValueError, match="outside"):
+        capture.trip_from_bisection(bracket_text(0.1, 0.1 + width), VA)
+    with pytest.raises(ValueError, match="4"):
+        capture.trip_from_bisection("1.3 0 0.7", VA)
 
 
 @pytest.mark.parametrize("zero_high", [False, True])
@@ -127,13 +136,29 @@ def test_disagreement_between_margin_and_outcome_is_listed():
     assert [(o.read.code, o.read.expected) for o in found] == [(5, 1)]
 
 
-def test_read_that_starts_with_its_own_value_fails():
+def test_read_after_a_wrong_read_counts_wrong_and_is_no_disagreement():
     sequence = capture.reads()
     outcomes = good(sequence)
-    # a wrong 1-read leaves dout at 0 for the next 0-read
-    index = next(k for k, read in enumerate(sequence) if read.judged and read.code == 2 and read.expected == 1)
+    # a wrong 0-read at code 4 leaves dout at 1 for the 1-read that follows it
+    index = next(k for k, read in enumerate(sequence) if read.judged and read.code == 4 and read.expected == 0)
     outcomes[index] = (2.0, None, False, 0.5)
     time, rd, sae, saeb, rbl, m2, q = waves(outcomes)
+    result = capture.judge(time, VA, rd, sae, saeb, rbl, m2, q, TRIP, rbl)
+    after = judged(result)[(4, 1)]
+    assert after.unstarted and not after.right
+    assert [(o.read.code, o.read.expected) for o in capture.disagreements(result)] == []
+    values = capture.figures(result)
+    assert values["wrong0_c4"] == 1 and values["wrong1_c4"] == 1 and values["wrong_reads_upper"] == 2
+    assert values["unstarted0_c4"] == 0 and values["unstarted1_c4"] == 1
+
+
+def test_read_that_starts_with_its_own_value_after_a_right_read_fails():
+    sequence = capture.reads()
+    time, rd, sae, saeb, rbl, m2, q = waves(good(sequence))
+    # dout forced to 1 before the 1-read at code 5, although the 0-read before it was right
+    index = next(k for k, read in enumerate(sequence) if read.judged and read.code == 5 and read.expected == 1)
+    start = capture.phase_start_ns(index) * NS
+    q[(time > start - 0.02 * NS) & (time < start + 0.5 * NS)] = VA
     with pytest.raises(ValueError, match="already holds"):
         capture.judge(time, VA, rd, sae, saeb, rbl, m2, q, TRIP, rbl)
 

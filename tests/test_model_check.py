@@ -57,6 +57,15 @@ def test_capture_samples_need_every_sample_and_figure(tmp_path):
         check.capture_samples(tmp_path, ["wrong1_c4"], count=3)
 
 
+def test_reads_that_started_with_their_own_value_are_left_out():
+    samples = [{"unstarted1_c4": 0, "wrong1_c4": 0}, {"unstarted1_c4": 1, "wrong1_c4": 1},
+               {"unstarted1_c4": 0, "wrong1_c4": 1}]
+    kept = check.started(samples, 1, 4)
+    assert [sample["wrong1_c4"] for sample in kept] == [0, 1]
+    with pytest.raises(check.CheckError, match="no sample"):
+        check.started([{"unstarted1_c4": 1}], 1, 4)
+
+
 # statistics
 
 def test_clopper_pearson_known_answers():

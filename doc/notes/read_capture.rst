@@ -21,8 +21,12 @@ transient a sample. Row 0 stores 0 and row 1 stores 1, and the other 14 rows
 store 0 so that 15 read ports leak into a 1-read. sae comes from the real
 sense delay and sae gate, and sae and pre_b carry the other 15 columns' latches
 and precharge gates and their extracted wire. Each code gets a 0-read and a
-1-read, and a read of the 0 row at code 7 between them, so that every judged
-read starts with dout holding the opposite value.
+1-read, so that every judged read starts with dout holding the opposite value,
+left by the read before it. At codes 0 and 1, below the codes that the
+project's row counts, a read of the 0 row at code 7 comes between the two, so
+that a lost 0-read still leaves the 1-read a 0 to start from. From code 2 up
+the reads follow one another; a read there that starts with its own value,
+after a wrong read, is counted wrong as well.
 
 The master follows the precharged bitline before every read, so the two reads
 are judged differently:
@@ -31,8 +35,8 @@ are judged differently:
   value that it holds after a 0 is captured) to the closing of the master
   (the latch's local saeb falling through Va/2);
 * 1-read: the bitline's level at that closing less the sample's own sense trip,
-  from a DC sweep of the column's bitline before the transient, and the slave's
-  flip from the opposite dout.
+  bisected with operating points of the column with its bitline held before the
+  transient, and the slave's flip from the opposite dout.
 
 Each read is also judged by its outcome, dout after the read. A read whose
 margin and outcome disagree is counted (capture_proxy_disagreements). Near

@@ -312,3 +312,42 @@ is one number for the whole configuration and the whole-macro runs need it at
 six. The 60-minute budget is missed by 29 minutes; what is left to try is the
 same as before (fewer transistors in each run, or a capture sample shorter than
 25 reads of 20 ns), and no corner, sample or row was dropped to get here.
+
+A shorter capture sample
+------------------------
+
+The capture bench was the largest item of the CI run of commit 6acb32a (155
+CPU-minutes of about 500). Measured on one sample (ss_cold, -40 C, sample 1,
+run by hand from its `signoff sim` folder with signoff's start-up file and
+`rusage`, 2026-12-25, two other simulations on the 8 cores): 22.6 CPU seconds,
+of which 5.4 in the two DC sweeps of the sense trip and 16.4 in the transient
+(5,139 accepted points over 25 reads).
+
+- Every point of the trip's DC sweep started a dynamic gmin stepping (28 of
+  28 points of the coarse sweep, about 200 Newton iterations each, as many as
+  a fresh operating point), with ngspice's sweep iteration limit at 50 or 400
+  alike. The trip is now bisected with 14 operating points between 0.25 and
+  0.85 of Va, after one at each end: the same trip to 20 uV in the four
+  ss_cold runs compared.
+- Of the 25 reads, 8 were setup reads of the 0 row, one between the two reads
+  of every code. From code 2 up a wrong read fails the project's row already,
+  so there the reads follow one another with no setup read, and a read that
+  starts with its own value after a wrong one is counted wrong (design note
+  "Read capture lost under mismatch"): 19 reads.
+- The read phase was 8 ns and the precharge 12 ns. The latest closing of the
+  master came 3.2 ns into the phase and the replica bitline took 4.2 ns to
+  recover to 0.97 of Va (ss_cold, -40 C, the slowest of the 20 runs looked at,
+  two samples at each corner and temperature end); the phase is now 6 ns and
+  the precharge 9 ns.
+
+The same sample took 14.4 CPU seconds (from 22.6), and the margins of the
+four ss_cold runs came within 0.009 ns and 0.1 mV of the earlier bench at
+every code but one, the 0-read at code 0 of sample 1 at -40 C (0.259 against
+0.286 ns); no read changed its outcome. The other rows are as before: no
+corner, temperature, sample or code was dropped.
+
+Looked at and not taken: a larger gmin (1e-10 S) during the trip's operating
+points left the sample's time unchanged, and in the yield bench's latch array
+it took a tenth of a level's DC sweep and transient off (37 against 55 s for
+two levels) while moving every trip; the yield bench's nine levels of Va stay,
+since its Vmin needs every level above it to pass.

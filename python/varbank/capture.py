@@ -17,8 +17,11 @@ SETUP_CODE = CODES - 1
 ZERO_ROW = 0
 ONE_ROW = 1
 FIRST_READ_NS = 2.0
-PHASE_NS = 8.0
-PRECHARGE_NS = 12.0
+# The latest closing of the master, at code 7, came 3.2 ns after the phase started and the
+# replica bitline took 4.2 ns of precharge to reach PRECHARGED_SHARE of Va (ss_cold, -40 C,
+# samples 1 and 2, `signoff sim` on 2026-12-25); the phase and the precharge leave about twice that.
+PHASE_NS = 6.0
+PRECHARGE_NS = 9.0
 SLOT_NS = PHASE_NS + PRECHARGE_NS
 # the lowest code whose reads count against the project's row
 UPPER_CODE = NOMINAL_CODE - 1
@@ -35,16 +38,19 @@ class Read:
 
 
 def reads():
-    """A setup read of the 1 row, then at each code a 0-read, a setup read of the 0 row and a 1-read.
+    """A setup read of the 1 row, then at each code a 0-read and a 1-read.
 
-    Setup reads run at the top code, where every read is right, so that each judged read
-    starts with dout holding the value opposite to the one it reads.
+    Each judged read starts with dout holding the value opposite to the one it reads, left by
+    the read before it. Below UPPER_CODE, where a 0-read may be lost by design, a setup read of
+    the 0 row at the top code, where every read is right, comes between the two, so that the
+    1-read still starts from a 0. From UPPER_CODE up a wrong read already fails the project's
+    row, so the reads follow one another with no setup read; the read after a wrong one there
+    starts with its own value and is counted wrong (see judge).
     """
     sequence = [Read(SETUP_CODE, ONE_ROW, 1, False)]
     for code in range(CODES):
-        sequence += [Read(code, ZERO_ROW, 0, True),
-                     Read(SETUP_CODE, ZERO_ROW, 0, False),
-                     Read(code, ONE_ROW, 1, True)]
+        setup = [Read(SETUP_CODE, ZERO_ROW, 0, False)] if code < UPPER_CODE else []
+        sequence += [Read(code, ZERO_ROW, 0, True), *setup, Read(code, ONE_ROW, 1, True)]
     return sequence
 
 
@@ -80,12 +86,30 @@ def read_phase_points(count):
     return " ".join(points)
 
 
-def trip_from_sweep(rbl, sense, va):
-    """The rbl level at which the sense inverter's output falls through Va/2 in a rising sweep."""
-    found = waveform.crossings(list(rbl), list(sense), va / 2, -1)
-    if len(found) != 1:
-        raise ValueError(f"sense inverter crosses Va/2 {len(found)} times in the trip sweep, expected once")
-    return found[0]
+# the bisection's bracket, as shares of Va, and its halvings: 0.6 Va / 2**14 is under 70 uV at 1.8 V
+TRIP_LOW_SHARE, TRIP_HIGH_SHARE = 0.25, 0.85
+TRIP_HALVINGS = 14
+
+
+def trip_from_bisection(text, va):
+    """The rbl level at which the sense inverter's output falls through Va/2, from the deck's bisection.
+
+    text holds the inverter's output at the bracket's two ends and the final bracket, as the
+    deck writes it: s at the low end, s at the high end, the bracket's low and high rbl level.
+    """
+    words = text.split()
+    if len(words) != 4:
+        raise ValueError(f"the trip bisection wrote {len(words)} numbers, expected 4")
+    s_low, s_high, low, high = map(float, words)
+    if not s_low > va / 2 > s_high:
+        raise ValueError(f"the sense inverter gives {s_low:.4g} V and {s_high:.4g} V at the ends of the trip "
+                         f"bracket, which do not straddle Va/2")
+    if not TRIP_LOW_SHARE * va <= low < high <= TRIP_HIGH_SHARE * va:
+        raise ValueError(f"the trip bracket {low:.5g}..{high:.5g} V lies outside the searched range")
+    # ngspice prints each level to six digits, about 5 uV here, so the bracket may end a little wider
+    if high - low > 2 * (TRIP_HIGH_SHARE - TRIP_LOW_SHARE) * va / 2 ** TRIP_HALVINGS:
+        raise ValueError(f"the trip bracket {low:.5g}..{high:.5g} V was not halved {TRIP_HALVINGS} times")
+    return (low + high) / 2
 
 
 def value_at(time, values, moment):
@@ -111,6 +135,8 @@ class Outcome:
     right: bool
     margin: float
     closing_s: float
+    # the read started with dout holding its own value, after a wrong read before it
+    unstarted: bool = False
 
 
 def zero_level_high(time, m2, va, sequence=None):
@@ -139,11 +165,11 @@ def judge(time, va, rd, sae, saeb, rbl, m2, q, trip_v, replica, sequence=None):
     """
     sequence = sequence or reads()
     half = va / 2
+    outcomes = []
     rd_rises = waveform.crossings(time, rd, half, +1)
     sae_rises = waveform.crossings(time, sae, half, +1)
     closings = waveform.crossings(time, saeb, half, -1)
     master_zero = waveform.crossings(time, m2, half, -1 if not zero_level_high(time, m2, va, sequence) else +1)
-    outcomes = []
     for index, read in enumerate(sequence):
         start = phase_start_ns(index) * 1e-9
         end = start + PHASE_NS * 1e-9
@@ -164,7 +190,8 @@ def judge(time, va, rd, sae, saeb, rbl, m2, q, trip_v, replica, sequence=None):
                 raise ValueError(f"{label}: {name} is not precharged when rd rises")
         before = value_at(time, q, rise) > half
         after = value_at(time, q, min(slot_end, time[-1]) - 0.05e-9) > half
-        if read.judged and before == bool(read.expected):
+        unstarted = read.judged and before == bool(read.expected)
+        if unstarted and not (index and outcomes[-1].read.judged and not outcomes[-1].right):
             raise ValueError(f"{label}: dout already holds {read.expected} when the read starts")
 
         if read.expected == 0:
@@ -173,13 +200,16 @@ def judge(time, va, rd, sae, saeb, rbl, m2, q, trip_v, replica, sequence=None):
             margin = closing - (resolved if resolved is not None else end)
         else:
             margin = value_at(time, rbl, closing) - trip_v
-        outcomes.append(Outcome(read, after == bool(read.expected), margin, closing))
+        # a read that could not start from the opposite value shows nothing of its own, so it is
+        # counted wrong; it follows a wrong read, which fails the row already
+        outcomes.append(Outcome(read, after == bool(read.expected) and not unstarted, margin, closing, unstarted))
     return outcomes
 
 
 def disagreements(outcomes):
-    """Judged reads whose margin and outcome differ in sign."""
-    return [outcome for outcome in outcomes if outcome.read.judged and (outcome.margin > 0) != outcome.right]
+    """Judged reads whose margin and outcome differ in sign; a read that could not start is left out."""
+    return [outcome for outcome in outcomes
+            if outcome.read.judged and not outcome.unstarted and (outcome.margin > 0) != outcome.right]
 
 
 def figures(outcomes):
@@ -204,6 +234,9 @@ def figures(outcomes):
         values[f"margin1_c{code}_mv"] = one.margin * 1e3
         values[f"wrong0_c{code}"] = int(not zero.right)
         values[f"wrong1_c{code}"] = int(not one.right)
+        # a read that started with its own value is counted wrong above; these say which
+        values[f"unstarted0_c{code}"] = int(zero.unstarted)
+        values[f"unstarted1_c{code}"] = int(one.unstarted)
     values["wrong_reads_upper"] = sum(values[f"wrong{kind}_c{code}"]
                                       for code in range(UPPER_CODE, CODES) for kind in (0, 1))
     right = [not (values[f"wrong0_c{code}"] or values[f"wrong1_c{code}"]) for code in range(CODES)]
