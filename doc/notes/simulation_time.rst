@@ -348,6 +348,6 @@ corner, temperature, sample or code was dropped.
 
 Looked at and not taken: a larger gmin (1e-10 S) during the trip's operating
 points left the sample's time unchanged, and in the yield bench's latch array
-it took a tenth of a level's DC sweep and transient off (37 against 55 s for
+it took a third off two levels' DC sweeps and one transient (37 against 55 s for
 two levels) while moving every trip; the yield bench's nine levels of Va stay,
 since its Vmin needs every level above it to pass.
