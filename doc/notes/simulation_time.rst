@@ -347,7 +347,9 @@ every code but one, the 0-read at code 0 of sample 1 at -40 C (0.259 against
 corner, temperature, sample or code was dropped.
 
 Looked at and not taken: a larger gmin (1e-10 S) during the trip's operating
-points left the sample's time unchanged, and in the yield bench's latch array
-it took a third off two levels' DC sweeps and one transient (37 against 55 s for
-two levels) while moving every trip; the yield bench's nine levels of Va stay,
-since its Vmin needs every level above it to pass.
+points left the sample's time unchanged. In the yield bench's latch array at
+ss_cold (sample 1, its first two levels' DC sweeps and one transient, run by
+hand) it took 37 s against 55 s and moved the 64 latches' trips by 0.08 mV at
+the most; it is not in the bench, since the yield bench has not been run
+through with it. The yield bench's nine levels of Va stay, since its Vmin
+needs every level above it to pass.
