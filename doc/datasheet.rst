@@ -406,7 +406,7 @@ transient a sample. Every read starts with dout holding the opposite value.
 
 The capture rows at code 2, the lower neighbour of the nominal code 3, with 50
 fixed-seed mismatch samples at every corner and both temperature ends, from
-the CI run of commit 6acb32a (2026-12-25). Every read at codes 2 to 7 was
+the CI run of commit 7167e99 (2026-12-25). Every read at codes 2 to 7 was
 right in every sample, and no read's margin disagreed with its outcome at any
 code. Code 0, three steps below the nominal code, read right in every sample.
 
@@ -424,7 +424,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - tt
      - -40 C
      - 50
-     - 0.409, 0.0538, 0.140
+     - 0.410, 0.0536, 0.142
      - 714, 7.4, 677
      - 0
      - 0
@@ -432,7 +432,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - tt
      - 125 C
      - 50
-     - 0.286, 0.0382, 0.095
+     - 0.287, 0.0374, 0.100
      - 536, 7.5, 498
      - 0
      - 0
@@ -440,7 +440,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - ss_cold
      - -40 C
      - 50
-     - 0.558, 0.0766, 0.175
+     - 0.558, 0.0768, 0.174
      - 723, 7.5, 685
      - 0
      - 0
@@ -448,7 +448,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - ss_cold
      - 125 C
      - 50
-     - 0.369, 0.0515, 0.112
+     - 0.370, 0.0524, 0.108
      - 568, 7.5, 531
      - 0
      - 0
@@ -464,7 +464,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - ff_hot
      - 125 C
      - 50
-     - 0.243, 0.0277, 0.105
+     - 0.243, 0.0279, 0.104
      - 492, 7.5, 455
      - 0
      - 0
@@ -472,7 +472,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - fs_cold
      - -40 C
      - 50
-     - 0.170, 0.0235, 0.052
+     - 0.170, 0.0236, 0.052
      - 855, 7.9, 816
      - 0
      - 0
@@ -480,7 +480,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - fs_cold
      - 125 C
      - 50
-     - 0.203, 0.0231, 0.087
+     - 0.203, 0.0235, 0.086
      - 609, 7.8, 570
      - 0
      - 0
@@ -488,7 +488,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - sf_hot
      - -40 C
      - 50
-     - 0.171, 0.0151, 0.096
+     - 0.171, 0.0148, 0.097
      - 1006, 8.0, 966
      - 0
      - 0
@@ -496,7 +496,7 @@ code. Code 0, three steps below the nominal code, read right in every sample.
    * - sf_hot
      - 125 C
      - 50
-     - 0.169, 0.0152, 0.093
+     - 0.169, 0.0153, 0.093
      - 758, 8.0, 718
      - 0
      - 0

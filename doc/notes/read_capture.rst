@@ -55,9 +55,12 @@ so a master that sits near its trip can't tip the slave (circuits/sense_latch.sp
 Results
 -------
 
-The CI run of commit 6acb32a (`.ci/run` on a clean clone, 2026-12-25), 50
+The CI run of commit 7167e99 (`.ci/run` on a clean clone, 2026-12-25), 50
 fixed-seed samples at every corner and both temperature ends, each one
-transient reading at every code from the opposite dout. No wrong read at any
+transient reading at every code from the opposite dout, with the shorter
+sample of the design note on simulation time (19 reads, the trip bisected).
+The CI run of commit 6acb32a, with the 25-read sample, gave the same counts
+and a smallest 0-read figure of 0.052 ns at the same condition. No wrong read at any
 code in any sample, so capture_wrong_reads is 0 everywhere, the lowest code
 read right is 0 in every sample, and capture_proxy_disagreements is 0 in every
 sample. Both margins at code 2 have their mean less 5 sigma above 0 at every
@@ -77,7 +80,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - tt
      - -40 C
      - 50
-     - 0.409, 0.0538, 0.140
+     - 0.410, 0.0536, 0.142
      - 714, 7.4, 677
      - 0
      - 0
@@ -85,7 +88,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - tt
      - 125 C
      - 50
-     - 0.286, 0.0382, 0.095
+     - 0.287, 0.0374, 0.100
      - 536, 7.5, 498
      - 0
      - 0
@@ -93,7 +96,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - ss_cold
      - -40 C
      - 50
-     - 0.558, 0.0766, 0.175
+     - 0.558, 0.0768, 0.174
      - 723, 7.5, 685
      - 0
      - 0
@@ -101,7 +104,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - ss_cold
      - 125 C
      - 50
-     - 0.369, 0.0515, 0.112
+     - 0.370, 0.0524, 0.108
      - 568, 7.5, 531
      - 0
      - 0
@@ -117,7 +120,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - ff_hot
      - 125 C
      - 50
-     - 0.243, 0.0277, 0.105
+     - 0.243, 0.0279, 0.104
      - 492, 7.5, 455
      - 0
      - 0
@@ -125,7 +128,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - fs_cold
      - -40 C
      - 50
-     - 0.170, 0.0235, 0.052
+     - 0.170, 0.0236, 0.052
      - 855, 7.9, 816
      - 0
      - 0
@@ -133,7 +136,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - fs_cold
      - 125 C
      - 50
-     - 0.203, 0.0231, 0.087
+     - 0.203, 0.0235, 0.086
      - 609, 7.8, 570
      - 0
      - 0
@@ -141,7 +144,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - sf_hot
      - -40 C
      - 50
-     - 0.171, 0.0151, 0.096
+     - 0.171, 0.0148, 0.097
      - 1006, 8.0, 966
      - 0
      - 0
@@ -149,7 +152,7 @@ condition; the smallest 0-read figure is 0.052 ns at fs_cold, -40 C.
    * - sf_hot
      - 125 C
      - 50
-     - 0.169, 0.0152, 0.093
+     - 0.169, 0.0153, 0.093
      - 758, 8.0, 718
      - 0
      - 0
@@ -175,8 +178,8 @@ runs of fewer than 50 samples made while choosing it:
      - 0.022
    * - 70 um (the design)
      - 0.039 with 26 samples before the second precharge device, 0.040 with
-       8 samples after it; 0.052 with the 50 samples of the CI run (0.087 at
-       125 C)
+       8 samples after it; 0.052 with the 50 samples of the CI run of commit
+       6acb32a (0.087 at 125 C)
 
 Code 0 in this design
 ---------------------
@@ -184,9 +187,9 @@ Code 0 in this design
 The bench was specified with code 0 reading too early, so that its negative
 margins would come with wrong reads in every sample and check the margins near
 their boundary. With the clocked-inverter master and the drawn sense delay,
-code 0 reads right in every sample run: in the CI run of commit 6acb32a its
-0-read margin is 0.008 ns at the least (ss_cold, 125 C) and at least 0.020 ns at
-every other condition, and the trim search passes it at every corner. The model
+code 0 reads right in every sample run: in the CI runs of commits 6acb32a and
+7167e99 its 0-read margin is 0.008 ns at the least (ss_cold, 125 C) and at least
+0.020 ns at every other condition, and the trim search passes it at every corner. The model
 check's capture runs at ss_cold, -40 C and Va 1.2 and 1.16 V (design note
 "Yield model", section "Model check") read every code right too, with code 0's
 margin at least 0.168 ns at 1.16 V. So no run so far has put a margin below

@@ -346,6 +346,57 @@ every code but one, the 0-read at code 0 of sample 1 at -40 C (0.259 against
 0.286 ns); no read changed its outcome. The other rows are as before: no
 corner, temperature, sample or code was dropped.
 
+The CI run of commit 7167e99 (`.ci/run` on a clean clone, 2026-12-25, nothing
+else running) was green in 86 minutes on 8 cores: var_bank's rows 68 minutes
+(4,056 s, against 4,542 s in the run of 6acb32a) and its three faults 18
+minutes (1,083 s, against 804 s). CPU minutes from that run's folders, counted
+as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - capture
+     - 501
+     - 120 (0.20 to 0.32 a run; 155 before)
+   * - trim
+     - 5
+     - 112 (15.5 to 24.5 a run)
+   * - macro_rw
+     - 11
+     - 92 (7.1 to 13.2 a run)
+   * - yield_model, five runs without samples and the two ss_cold samples
+     - 7
+     - 74 (6.6 to 18.8 a run)
+   * - cross_rw
+     - 3
+     - 8
+   * - addr_steps, write_margin, macro_words, hold_margin, read_ratio,
+       bist_flow, bist_sim
+     - 213
+     - 16
+   * - faults: the two ss_cold yield samples again (19.7 and 19.9), addr_steps
+       at every point, bist_sim
+     - 13
+     - 45
+   * - total
+     -
+     - about 465
+
+The capture took 35 CPU-minutes less, about a quarter, where one sample alone
+took a third less: in CI its runs share the cores with the whole-macro runs. The
+rows are bound by six jobs at once, 420 CPU-minutes over six being 70 minutes,
+and the faults by their longest, the read-port fault's rerun of the two yield
+samples, whose arrays now run one after the other (commit 1b02806, for memory):
+18 minutes at the end with little else running. The 60-minute budget is missed
+by 26 minutes. Reaching it needs the rows under about 270 CPU-minutes with the
+faults as they are; no corner, temperature, sample, code or row was dropped to
+get here, and what is left is of the kind named above: fewer transistors in
+each whole-macro or slice run, or the yield samples' arrays side by side where
+memory allows.
+
 Looked at and not taken: a larger gmin (1e-10 S) during the trip's operating
 points left the sample's time unchanged. In the yield bench's latch array at
 ss_cold (sample 1, its first two levels' DC sweeps and one transient, run by

@@ -30,15 +30,11 @@ drawn, and every bench that holds them simulates their extraction, capacitance
 only; the rest of the periphery (control, row decoder, wordline drivers,
 flip-flops) and the bitcell benches are schematic, which is why signoff's table
 says "on the schematic" for every row. All figures below come from one run of
-`.ci/run` on a clean clone of commit 6acb32a on 2026-12-25, with nothing else
-running on the machine: green (exit 0) in 89 minutes on 8 cores, `SIGNOFF PASS
+`.ci/run` on a clean clone of commit 7167e99 on 2026-12-25, with nothing else
+running on the machine: green (exit 0) in 86 minutes on 8 cores, `SIGNOFF PASS
 column`, `SIGNOFF OPEN sense_delay` (its step minimum, on the pending list) and
 `SIGNOFF PASS var_bank`. CI is over the 60-minute budget; the CPU table is
-below. The commits after 6acb32a change documents, tests and plots, run the
-yield bench's latch and replica arrays one after the other (the same decks, for
-memory), and time the trim bench's macro through the yield bench's own access
-sequence (`signoff sim` of the trim bench at tt on commit 9d567e0 gave the same
-window, code, 3.247 ns and 175 uW).
+below. The commits after 7167e99 change documents only.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -69,7 +65,7 @@ window, code, 3.247 ns and 175 uW).
 | model_access_error: model against column_slice at codes 2 to 4 and the whole macro at the model's code | at most 10% | 2.33, 1.56, 3.49, 2.14, 3.74% | tt, ss_cold, ff_hot, fs_cold, sf_hot | model against extracted column and sense delay |
 | capture_wrong_reads (project): wrong reads at codes 2 to 7, each read from the opposite dout | 0 | 0 in each of 50 samples | every corner at -40 C and 125 C | extracted |
 | capture_proxy_disagreements (project): margin sign against outcome, codes 0 to 7 | 0 | 0 in each of 50 samples | every corner at -40 C and 125 C | extracted |
-| 0-read margin at code 2, mean less 5 sigma (project) | above 0 | 0.052 to 0.175 ns (0.052 at fs_cold, -40 C) | every corner at -40 C and 125 C, 50 samples | extracted |
+| 0-read margin at code 2, mean less 5 sigma (project) | above 0 | 0.052 to 0.174 ns (0.052 at fs_cold, -40 C) | every corner at -40 C and 125 C, 50 samples | extracted |
 | 1-read margin at code 2, mean less 5 sigma (project) | above 0 | 455 to 966 mV | every corner at -40 C and 125 C, 50 samples | extracted |
 | floating_rbl_margin (project): the capture bench's 1-read at code 3 | at least 100 mV | 650 mV | tt | extracted |
 | crossings (project): bits not read back | 0 | 0, 0, 0 | fs at -40 C, Va 1.3 V, Vmax 1.89 V; ss at 125 C; ff at -40 C, Va 1.8 V, Vmax 1.71 V | extracted |
@@ -94,20 +90,23 @@ and yield benches' own count of their children's CPU time):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| capture | 501 | 155 (0.19 to 0.52 a run) |
-| trim: eight-code search, neighbours, whole macro | 5 | 126 |
-| macro_rw, 16 extracted columns | 11 | 98 |
-| yield_model, without samples and the two ss_cold samples | 7 | 83 |
+| capture | 501 | 120 (0.20 to 0.32 a run) |
+| trim: eight-code search, neighbours, whole macro | 5 | 112 |
+| macro_rw, 16 extracted columns | 11 | 92 |
+| yield_model, without samples and the two ss_cold samples | 7 | 74 |
 | cross_rw | 3 | 8 |
-| addr_steps, write_margin, macro_words, the other short benches | 213 | 17 |
-| faults: vmin_model's two samples again, addr_steps at every point, bist_sim | 3 | 16 |
-| total | | about 500 |
+| addr_steps, write_margin, macro_words, the other short benches | 213 | 16 |
+| faults: vmin_model's two samples again, addr_steps at every point, bist_sim | 13 | 45 |
+| total | | about 465 |
 
-Of the 89 minutes, the rows took 76, the faults 13 (the rerun of the two
-yield samples, at the end and alone) and the build, tests, column and sense
-delay about 1. The whole-macro and trim runs hold 3 to 4 GB each, so CI runs
-six jobs at once on the 8 cores and 24 GB (design note "CI past its budget with
-the extracted column"); the 60-minute budget is missed by 29 minutes.
+Of the 86 minutes, the rows took 68, the faults 18 (the rerun of the two
+yield samples, at the end and nearly alone) and the build, tests, column and
+sense delay about 1. The whole-macro and trim runs hold 3 to 4 GB each, so CI
+runs six jobs at once on the 8 cores and 24 GB (design note "CI past its budget
+with the extracted column"), and the rows' 420 CPU-minutes take about 70
+minutes of six jobs. The capture bench's sample was made shorter for this run
+(design note on simulation time, section "A shorter capture sample"), from 155
+to 120 CPU-minutes; the 60-minute budget is still missed by 26 minutes.
 
 var_bank has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies. The sense delay is a starved discharge with no bias
