@@ -40,10 +40,11 @@ verilog-test:
 check: netlists layout
 	signoff sim $(CONFIG) macro_rw --corner tt --at temp=27
 
-signoff: netlists
+# every configuration reads the drawn column and sense delay from build/
+signoff: netlists layout
 	signoff run $(CONFIG)
 
-sim-%: netlists
+sim-%: netlists layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # the self-test through the stock OpenROAD flow, into build/flow
