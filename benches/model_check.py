@@ -326,13 +326,13 @@ def count_check(folder, code, va, modelled):
     print(f"\nWrong reads at Va {va:g} V, code {code}, {len(every)} capture samples")
     print("| read | wrong | model failure a read | 95% interval of the count's rate | agrees |")
     print("|---|---|---|---|---|")
-    for kind, name, rate in (("0 after 1", names[0], modelled["p0"]), ("1 after 0", names[1], modelled["p1"])):
-        samples = started(every, int(kind[0]), code)
-        wrong = int(sum(sample[name] for sample in samples))
+    for kind, label in ((0, "0 after 1"), (1, "1 after 0")):
+        samples, rate = started(every, kind, code), modelled[f"p{kind}"]
+        wrong = int(sum(sample[names[kind]] for sample in samples))
         interval = clopper_pearson(wrong, len(samples))
         agrees = inside(rate, interval)
         agree = agree and agrees
-        print(f"| {kind} | {wrong} of {len(samples)} | {rate:.3g} | {interval[0]:.3g} to {interval[1]:.3g} | "
+        print(f"| {label} | {wrong} of {len(samples)} | {rate:.3g} | {interval[0]:.3g} to {interval[1]:.3g} | "
               f"{'yes' if agrees else 'no'} |")
     return agree
 

@@ -77,12 +77,12 @@ def bracket_text(low, high, s_low=VA, s_high=0.0):
 
 
 def test_trip_is_the_middle_of_the_final_bracket():
-    width = (capture.TRIP_HIGH_SHARE - capture.TRIP_LOW_SHARE) * VA / 2 ** capture.TRIP_HALVINGS
+    width = capture.trip_resolution(VA)
     assert capture.trip_from_bisection(bracket_text(0.7, 0.7 + width), VA) == pytest.approx(0.7 + width / 2)
 
 
 def test_trip_bisection_must_straddle_half_va_and_be_halved():
-    width = (capture.TRIP_HIGH_SHARE - capture.TRIP_LOW_SHARE) * VA / 2 ** capture.TRIP_HALVINGS
+    width = capture.trip_resolution(VA)
     with pytest.raises(ValueError, match="straddle"):
         capture.trip_from_bisection(bracket_text(0.7, 0.7 + width, s_low=0.2), VA)
     with pytest.raises(ValueError, match="straddle"):

@@ -91,6 +91,11 @@ TRIP_LOW_SHARE, TRIP_HIGH_SHARE = 0.25, 0.85
 TRIP_HALVINGS = 14
 
 
+def trip_resolution(va):
+    """Width of the trip's bracket after TRIP_HALVINGS halvings at supply va."""
+    return (TRIP_HIGH_SHARE - TRIP_LOW_SHARE) * va / 2 ** TRIP_HALVINGS
+
+
 def trip_from_bisection(text, va):
     """The rbl level at which the sense inverter's output falls through Va/2, from the deck's bisection.
 
@@ -107,7 +112,7 @@ def trip_from_bisection(text, va):
     if not TRIP_LOW_SHARE * va <= low < high <= TRIP_HIGH_SHARE * va:
         raise ValueError(f"the trip bracket {low:.5g}..{high:.5g} V lies outside the searched range")
     # ngspice prints each level to six digits, about 5 uV here, so the bracket may end a little wider
-    if high - low > 2 * (TRIP_HIGH_SHARE - TRIP_LOW_SHARE) * va / 2 ** TRIP_HALVINGS:
+    if high - low > 2 * trip_resolution(va):
         raise ValueError(f"the trip bracket {low:.5g}..{high:.5g} V was not halved {TRIP_HALVINGS} times")
     return (low + high) / 2
 
