@@ -34,7 +34,10 @@ says "on the schematic" for every row. All figures below come from one run of
 running on the machine: green (exit 0) in 86 minutes on 8 cores, `SIGNOFF PASS
 column`, `SIGNOFF OPEN sense_delay` (its step minimum, on the pending list) and
 `SIGNOFF PASS var_bank`. CI is over the 60-minute budget; the CPU table is
-below. The commits after 7167e99 change documents only.
+below. The commits after 7167e99 change documents, make `make signoff` and
+`make sim-BENCH` build the layouts first as `make check` and `make test` do,
+and restructure two pieces of Python without changing their output (the
+capture bench's trip-bracket width, the model check's count loop).
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
