@@ -37,7 +37,10 @@ column`, `SIGNOFF OPEN sense_delay` (its step minimum, on the pending list) and
 below. The commits after 7167e99 change documents, make `make signoff` and
 `make sim-BENCH` build the layouts first as `make check` and `make test` do,
 and restructure two pieces of Python without changing their output (the
-capture bench's trip-bracket width, the model check's count loop).
+capture bench's trip-bracket width, the model check's count loop). `.ci/run` on
+a clean clone of commit 5a8ca6c (2026-12-25, nothing else running) was green in
+85 minutes (rows 4,117 s, faults 1,000 s) with every figure of signoff's table
+the same as in the run of 7167e99.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
