@@ -68,7 +68,11 @@ Operating conditions
 Operation
 ---------
 
-All inputs are captured at the rising edge of clk. The address is predecoded
+All inputs are captured at the rising edge of clk. Setup and hold times are not
+yet characterised, and every testbench changes the inputs at the falling edge
+of clk. din passes no gate before its flip-flop while clk passes the clock
+buffer, so a din change soon after the rising edge can be captured at that
+edge. The address is predecoded
 and the read and write enables are decoded ahead of their flip-flops, so the
 flip-flops drive the row gates directly. The read and write phases start from a
 copy of the clock delayed past those flip-flops by an even chain of six stages
@@ -654,7 +658,8 @@ OpenROAD flow on sky130hd by flow/Makefile, with the slow (ss_n40C_1v28) and
 fast (ff_n40C_1v95) Liberty corners, a 5% derate and the macro's 50 MHz clock.
 At commit a0e06b5, `signoff sim signoff/var_bank.toml bist_flow` gave a worst
 setup slack of 0.6228 ns at the slow corner, a worst hold slack of 0.2074 ns at
-the fast corner and no route or antenna violation, on a die 78.6 um square
+the fast corner with the macro's input hold taken as 0 ns, which is not yet
+measured, and no route or antenna violation, on a die 78.6 um square
 (design note "Self-test logic through the stock OpenROAD flow").
 
 Verilog view

@@ -281,3 +281,21 @@ Review of the plan after the second landing
      - low
      - Every replica RWL device is on the replica RWL at Vmax.
      - the sense delay's schematic and layout (LVS); the capture rows at fs_cold and ss_cold.
+
+Review of the input timing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - No setup or hold was stated; din reaches its flip-flop ungated while clk passes the clock buffer, so a din change soon after the rising edge can be captured.
+     - medium
+     - Datasheet, section Operation: not yet characterised.
+     - S6, pending.

@@ -77,7 +77,7 @@ the same as in the run of 7167e99.
 | crossings (project): bits not read back | 0 | 0, 0, 0 | fs at -40 C, Va 1.3 V, Vmax 1.89 V; ss at 125 C; ff at -40 C, Va 1.8 V, Vmax 1.71 V | extracted |
 | address_steps, address_step_glitch (project) | 0 bits, 100 mV | 0 bits, 0.52 to 2.11 mV | every corner at -40 C and 125 C | extracted, in column_slice |
 | bist_failures, bist_unknown_outputs | 0, 0 | 0, 0 | Icarus | |
-| bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 ns; 0 | 0.6228 ns (slow Liberty), 0.2074 ns (fast Liberty), 0 | OpenROAD flow, sky130hd, 5% derate, 20 ns clock | routed |
+| bist_setup_slack, bist_hold_slack, bist_route_violations | at least 0 ns, 0 ns; 0 | 0.6228 ns (slow Liberty), 0.2074 ns (fast Liberty, with the macro's input hold taken as 0 ns, which is not yet measured), 0 | OpenROAD flow, sky130hd, 5% derate, 20 ns clock | routed |
 | planted faults crossed_read_wordlines, trim_with_ce_low, read_port_minimum_width | caught | caught by address_steps, bist_failures and vmin_model (1.3 V in both samples) | | |
 
 Outside CI (datasheet, sections Chip samples and Model against the
